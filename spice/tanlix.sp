@@ -1,0 +1,22 @@
+.subckt tanlix INP INN OUTP OUTN VCM IREF SEL0 SEL1 SEL2 SEL3 VDDA VDDD VSSA
+
+XCORE INP INN SUMP SUMN AP AN UP UN CR VBPC VDDA VSSA tanlix_core
+XBIAS IREF AP AN CR UP UN SUMP SUMN VBPC IOTA ICMFB VDDA VSSA tanlix_bias
+XOTA SENN SENP OUTP OUTN VCMC IOTA VDDA VSSA tanlix_ota
+XCMFB OUTP OUTN SENP SENN VCM VCMC ICMFB VDDA VSSA tanlix_cmfb
+XRL OUTP OUTN SUMP SUMN SENP SENN SEL0 SEL1 SEL2 SEL3 VDDD VDDA VSSA tanlix_rl_array
+
+* WIRE LOADS
+* estimates for a 300 um by 200 um floorplan, 0.1 fF/um on metal 2 and 3
+CWINP INP VSSA 30f
+CWINN INN VSSA 30f
+CWSUMP SUMP VSSA 40f
+CWSUMN SUMN VSSA 40f
+CWSENP SENP VSSA 30f
+CWSENN SENN VSSA 30f
+CWOUTP OUTP VSSA 60f
+CWOUTN OUTN VSSA 60f
+CWCR CR VSSA 20f
+CWVCMC VCMC VSSA 20f
+
+.ends tanlix

@@ -1,0 +1,80 @@
+* Tanlix input stage: the cell that is drawn.
+* Each side is a local loop. The input device (gate INP) and the replica
+* device (gate SHP) share the source node AP, so both see the same Vsb and
+* the body effect drops out of their difference. A cascoded PMOS mirror
+* compares their currents at ERRP, and the shunt device XSHP moves SP until
+* the replica carries the input device's current, so SHP follows INP and
+* SP = SHP - Vsg(shift) follows it too. R, from SP to SN through the centre
+* tap CR, then carries (INP - INN)/R, and XSHP is the only path from SUMP
+* into the side, so the current at SUMP is, by KCL, the current through R.
+* The level-shift PMOS devices carry a constant feed current and drain back
+* into AP, so their Vsd and Vsg carry no signal. Cascode gates at UP sit a
+* feed resistor above SHP, so the pair's Vds stays constant.
+* Neutraliser and diodes of the plan are replaced by this loop; see the
+* design review, finding on the form of the neutraliser.
+.subckt tanlix_core INP INN SUMP SUMN AP AN UP UN CR VBPC VDDA VSSA
+
+* SIDE P
+* input and replica devices share AP, so the body effect cancels
+* 200/1 each for 0.8 mV pair offset sigma
+XINP1 DINP INP AP VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XINP2 DINP INP AP VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XREPP1 DREPP SHP AP VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XREPP2 DREPP SHP AP VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+
+* cascodes, gates 0.3 V above the input so the pair Vds tracks the source node
+XCINP LOADP UP DINP VSSA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XCREPP ERRP UP DREPP VSSA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+
+* cascoded mirror load, long L for matching
+XLDP1 LDAP LOADP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XLDCP1 LOADP VBPC LDAP VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XLDP2 LDBP LOADP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XLDCP2 ERRP VBPC LDBP VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+
+* dominant pole of the local loop, about 30 MHz crossover
+XCOMPP ERRP VSSA sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+
+* shunt device
+* the only path from SUMP into the side, so SUMP carries the current of R
+XSHP SUMP ERRP SP VSSA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+
+* level shift from the replica gate down to SP
+* The drain returns to the source node, so its Vsd follows the input and its
+* Vsg carries no input signal. Wells are tied to SHP.
+XSHIFTP1 AP SP SHP SHP sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XSHIFTP2 AP SP SHP SHP sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XSHIFTP3 AP SP SHP SHP sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XSHIFTP4 AP SP SHP SHP sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XFEEDP UP SHP VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+
+* SIDE N
+XINN1 DINN INN AN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XINN2 DINN INN AN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XREPN1 DREPN SHN AN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XREPN2 DREPN SHN AN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+
+XCINN LOADN UN DINN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XCREPN ERRN UN DREPN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+
+XLDN1 LDAN LOADN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XLDCN1 LOADN VBPC LDAN VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XLDN2 LDBN LOADN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XLDCN2 ERRN VBPC LDBN VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+
+XCOMPN ERRN VSSA sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+
+XSHN SUMN ERRN SN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+
+XSHIFTN1 AN SN SHN SHN sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XSHIFTN2 AN SN SHN SHN sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XSHIFTN3 AN SN SHN SHN sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XSHIFTN4 AN SN SHN SHN sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XFEEDN UN SHN VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+
+* GAIN RESISTOR
+* two units of the feedback string, centre tap to the common-mode sink
+XRP SP CR VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XRN CR SN VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+
+.ends tanlix_core

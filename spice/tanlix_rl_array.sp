@@ -1,0 +1,92 @@
+* SWITCH SET FOR ONE TAP
+* The well is held at the tap while the switch is on and at VDDA while it is
+* off, because an unused tap swings below SUM at the higher gains and would
+* forward-bias a well tied to it.
+.subckt tanlix_rl_switch TAP SUM SEN ON ONB VDDA
+* force path, carries the input stage current outside the sensed loop
+Xforce SUM ONB TAP WELL sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 0.56k at ss -40 C, 0.64k at ss 85 C
+
+* sense path to the OTA input
+Xsense SEN ONB TAP WELL sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 0.8k at ss 85 C puts the pole above 0.5 GHz with 0.3 pF
+
+* well bias
+Xwell_tie WELL ONB TAP WELL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; carries only well charge
+Xwell_up WELL ON VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; own well at VDDA, long to keep leakage out of the tap
+.ends tanlix_rl_switch
+
+* ONE SIDE OF THE FEEDBACK STRING
+.subckt tanlix_rl_side OUT SUM SEN ON2 ONB2 ON4 ONB4 ON8 ONB8 ON16 ONB16 VDDA VSSA
+* 16 units of about 6k, taps after 2, 4, 8 and 16 units
+XR1 OUT R1 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3 ; same unit as the input resistor
+XR2 R1 TAP2 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XR3 TAP2 R3 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XR4 R3 TAP4 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XR5 TAP4 R5 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XR6 R5 R6 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XR7 R6 R7 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XR8 R7 TAP8 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XR9 TAP8 R9 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XR10 R9 R10 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XR11 R10 R11 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XR12 R11 R12 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XR13 R12 R13 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XR14 R13 R14 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XR15 R14 R15 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XR16 R15 TAP16 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+
+* tap switches
+XS2 TAP2 SUM SEN ON2 ONB2 VDDA tanlix_rl_switch
+XS4 TAP4 SUM SEN ON4 ONB4 VDDA tanlix_rl_switch
+XS8 TAP8 SUM SEN ON8 ONB8 VDDA tanlix_rl_switch
+XS16 TAP16 SUM SEN ON16 ONB16 VDDA tanlix_rl_switch
+
+* feedback capacitors
+* Cf times the tap resistance is the same at every tap. All four stay
+* connected, so at gain 16 they add up along the string and the closed-loop
+* pole sits near 1/(2 pi 96k 0.38 pF). These values give at least 2.6 MHz
+* at every gain at ss_hot
+* and 80 deg of loop phase margin (ac and dm_loop benches).
+XCF2 OUT TAP2 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 ; 1.49 pF
+XCF4 OUT TAP4 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2 ; 0.75 pF
+XCF8 OUT TAP8 sky130_fd_pr__cap_mim_m3_1 w=13.55 l=13.55 ; 0.38 pF
+XCF16 OUT TAP16 sky130_fd_pr__cap_mim_m3_1 w=9.55 l=9.55 ; 0.19 pF
+.ends tanlix_rl_side
+
+* LEVEL SHIFTER
+* Ratioed stage, so the output rests high (tap open) whenever VDDD or SEL is
+* low. The load draws 1 to 3 uA only while SEL is high.
+.subckt tanlix_rl_shift SEL VDDD ON ONB VDDA VSSA
+XN_sel PULL SEL STACK VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.6 V overdrive at 1.62 V still beats the load tenfold
+XN_supply STACK VDDD VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; ignores SEL while VDDD is down
+XP_load PULL VSSA VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weakest practical load
+
+* output buffers
+XP_on ON PULL VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN_on ON PULL VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP_onb ONB ON VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN_onb ONB ON VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends tanlix_rl_shift
+
+* FEEDBACK ARRAY
+.subckt tanlix_rl_array OUTP OUTN SUMP SUMN SENP SENN SEL0 SEL1 SEL2 SEL3 VDDD VDDA VSSA
+* select decode
+* SEL0 drives nothing. Tap 2 closes whenever SEL1 to SEL3 are all low, which
+* also covers VDDD down, so the loop is never left open.
+XL4 SEL1 VDDD ON4 ONB4 VDDA VSSA tanlix_rl_shift
+XL8 SEL2 VDDD ON8 ONB8 VDDA VSSA tanlix_rl_shift
+XL16 SEL3 VDDD ON16 ONB16 VDDA VSSA tanlix_rl_shift
+
+* tap 2 default, ONB2 = NAND(ONB4, ONB8, ONB16)
+XP_nand4 ONB2 ONB4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP_nand8 ONB2 ONB8 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP_nand16 ONB2 ONB16 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN_nand4 ONB2 ONB4 NAND1 VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN_nand8 NAND1 ONB8 NAND2 VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN_nand16 NAND2 ONB16 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP_on2 ON2 ONB2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN_on2 ON2 ONB2 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* feedback strings
+XSIDEP OUTP SUMP SENP ON2 ONB2 ON4 ONB4 ON8 ONB8 ON16 ONB16 VDDA VSSA tanlix_rl_side
+XSIDEN OUTN SUMN SENN ON2 ONB2 ON4 ONB4 ON8 ONB8 ON16 ONB16 VDDA VSSA tanlix_rl_side
+.ends tanlix_rl_array
