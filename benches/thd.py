@@ -7,6 +7,7 @@ import sys
 
 FUNDAMENTAL_HZ = 100e3
 HARMONICS = 9
+LEAST_FUNDAMENTAL_V = 1e-6  # below this the record holds no signal
 
 
 def read_wave(path):
@@ -18,8 +19,13 @@ def read_wave(path):
                 continue
             if len(fields) != 2:
                 raise ValueError(f"{path}:{number}: expected time and value, got {line.strip()!r}")
-            times.append(float(fields[0]))
-            values.append(float(fields[1]))
+            time, value = float(fields[0]), float(fields[1])
+            if not (math.isfinite(time) and math.isfinite(value)):
+                raise ValueError(f"{path}:{number}: value is not finite")
+            if times and time <= times[-1]:
+                raise ValueError(f"{path}:{number}: time does not increase")
+            times.append(time)
+            values.append(value)
     if len(values) < 64:
         raise ValueError(f"{path}: only {len(values)} samples")
     return times, values
@@ -43,7 +49,7 @@ def thd_dbc(times, values, fundamental=FUNDAMENTAL_HZ):
     if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
         raise ValueError(f"record spans {periods:.4f} periods, not a whole number")
     first = harmonic_amplitude(times, values, fundamental)
-    if first <= 0:
+    if first < LEAST_FUNDAMENTAL_V:
         raise ValueError("no fundamental in the record")
     rest = sum(harmonic_amplitude(times, values, order * fundamental) ** 2
                for order in range(2, HARMONICS + 2))

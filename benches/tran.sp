@@ -19,6 +19,7 @@ RSRCN inn_src inn 1k
 .meas tran out_min min v(od) from=20u to=40u
 .meas tran in_max max v(id) from=20u to=40u
 .meas tran in_min min v(id) from=20u to=40u
+.meas tran gain_measured param='(out_max-out_min)/(in_max-in_min)'
 .meas tran gain_error_pct param='((out_max-out_min)/(in_max-in_min)/gain-1)*100'
 
 .control

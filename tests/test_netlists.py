@@ -1,0 +1,109 @@
+import glob
+import os
+import re
+import tomllib
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CIRCUITS = sorted(glob.glob(os.path.join(ROOT, "spice", "*.sp")))
+KIT_MOS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
+KIT_PASSIVES = ("sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1")
+WIRE_LOAD_FILE = "tanlix.sp"
+
+
+def cards(path):
+    # joined continuation lines, comments and blank lines dropped
+    lines = []
+    with open(path) as handle:
+        for raw in handle:
+            text = raw.split(";")[0].rstrip()
+            if not text.strip() or text.lstrip().startswith("*"):
+                continue
+            if text.startswith("+") and lines:
+                lines[-1] += " " + text[1:]
+            else:
+                lines.append(text)
+    return lines
+
+
+def own_subcircuits():
+    names = set()
+    for path in CIRCUITS:
+        for card in cards(path):
+            if card.lower().startswith(".subckt"):
+                names.add(card.split()[1].lower())
+    return names
+
+
+class Circuits(unittest.TestCase):
+    def test_circuits_exist(self):
+        names = {os.path.basename(path) for path in CIRCUITS}
+        for cell in ("tanlix.sp", "tanlix_core.sp", "tanlix_bias.sp", "tanlix_ota.sp",
+                     "tanlix_cmfb.sp", "tanlix_rl_array.sp"):
+            self.assertIn(cell, names)
+
+    def test_only_kit_devices_and_own_cells(self):
+        own = own_subcircuits()
+        for path in CIRCUITS:
+            for card in cards(path):
+                word = card.split()[0]
+                kind = word[0].upper()
+                with self.subTest(file=os.path.basename(path), card=word):
+                    if word.startswith("."):
+                        self.assertIn(word.lower(), (".subckt", ".ends", ".param"))
+                    elif kind == "X":
+                        fields = [f for f in card.split() if "=" not in f]
+                        model = fields[-1].lower()
+                        self.assertTrue(model in KIT_MOS + KIT_PASSIVES or model in own, model)
+                    elif kind == "C":
+                        # estimated wire loads, top level only
+                        self.assertEqual(os.path.basename(path), WIRE_LOAD_FILE)
+                    else:
+                        self.fail(f"{word}: no ideal element may sit in a circuit")
+
+    def test_mos_have_junction_geometry(self):
+        for path in CIRCUITS:
+            for card in cards(path):
+                if card.split()[0][0].upper() == "X" and any(m in card for m in KIT_MOS):
+                    with self.subTest(card=card.split()[0]):
+                        for key in ("ad", "as", "pd", "ps", "w", "l"):
+                            self.assertRegex(card, rf"\b{key}=")
+                        width = float(re.search(r"\bw=([0-9.]+)", card).group(1))
+                        self.assertLessEqual(width, 100.0)
+
+    def test_no_multiplier(self):
+        for path in CIRCUITS:
+            for card in cards(path):
+                self.assertNotRegex(card.lower(), r"\bm\s*=", card)
+
+
+class Corners(unittest.TestCase):
+    def test_corners_reach_both_ends(self):
+        with open(os.path.join(ROOT, "signoff", "tanlix.limits.toml"), "rb") as handle:
+            corners = tomllib.load(handle)["corner"]
+        temperatures = {corner["temp"] for corner in corners}
+        supplies = {corner["vdd"] for corner in corners}
+        processes = {corner["process"] for corner in corners}
+        self.assertTrue({-40, 85} <= temperatures)
+        self.assertTrue({3.0, 3.6} <= supplies)
+        self.assertTrue({"tt", "ss", "ff"} <= processes)
+
+
+class Decks(unittest.TestCase):
+    def test_every_bench_runs_one_thread(self):
+        with open(os.path.join(ROOT, "signoff", "tanlix.toml"), "rb") as handle:
+            benches = tomllib.load(handle)["bench"]
+        for bench in benches:
+            with self.subTest(bench=bench["name"]):
+                with open(os.path.join(ROOT, bench["deck"])) as handle:
+                    self.assertIn("set num_threads=1", handle.read())
+
+    def test_decks_drive_through_one_kilohm_and_load_two_picofarad(self):
+        with open(os.path.join(ROOT, "benches", "drive.inc")) as handle:
+            text = handle.read().lower()
+        self.assertRegex(text, r"\br\w*\s+\S+\s+\S+\s+1k\b")
+        self.assertRegex(text, r"\bc\w*\s+\S+\s+\S+\s+2p\b")
+
+
+if __name__ == "__main__":
+    unittest.main()
