@@ -29,6 +29,24 @@ RSRCN inn_src inn 1k
 .meas dc rn_hi find v(xdut.xcore.sn) at={0.4/gain}
 .meas dc r_transfer param='(rp_hi-rn_hi-rp_lo+rn_lo)/(in_hi-in_lo)'
 
+* OTA OPERATING POINT AT ZERO INPUT
+.meas dc ota_vip find v(xdut.senp) at=0
+.meas dc ota_vin find v(xdut.senn) at=0
+.meas dc ota_tail find v(xdut.xota.tail) at=0
+.meas dc ota_x1p find v(xdut.xota.x1p) at=0
+.meas dc ota_x1n find v(xdut.xota.x1n) at=0
+.meas dc ota_mzp find v(xdut.xota.mzp) at=0
+.meas dc ota_mzn find v(xdut.xota.mzn) at=0
+.meas dc ota_vop find v(outp) at=0
+.meas dc ota_von find v(outn) at=0
+.meas dc ota_vcmc find v(xdut.vcmc) at=0
+.meas dc ota_ibias find v(xdut.iota) at=0
+
+* CORE HEADROOM AT ZERO INPUT
+.meas dc core_ap find v(xdut.ap) at=0
+.meas dc core_sump find v(xdut.sump) at=0
+.meas dc core_cr find v(xdut.cr) at=0
+
 .control
 set num_threads=1
 .endc
