@@ -1,17 +1,8 @@
-* Tanlix input stage: the cell that is drawn.
-* Each side is a local loop. The input device (gate INP) and the replica
-* device (gate SHP) share the source node AP, so both see the same Vsb and
-* the body effect drops out of their difference. A cascoded PMOS mirror
-* compares their currents at ERRP, and the shunt device XSHP moves SP until
-* the replica carries the input device's current, so SHP follows INP and
-* SP = SHP - Vsg(shift) follows it too. R, from SP to SN through the centre
-* tap CR, then carries (INP - INN)/R, and XSHP is the only path from SUMP
-* into the side, so the current at SUMP is, by KCL, the current through R.
-* The level-shift PMOS devices carry a constant feed current and drain back
-* into AP, so their Vsd and Vsg carry no signal. Cascode gates at UP sit a
-* feed resistor above SHP, so the pair's Vds stays constant.
-* Neutraliser and diodes of the plan are replaced by this loop; see the
-* design review, finding on the form of the neutraliser.
+* Each side is a local loop. The input and replica devices share the source
+* node, so the body effect drops out of their difference, and the shunt
+* device moves SP until the replica carries the input device's current.
+* XSHP is the only path from SUMP into the side, so SUMP carries exactly the
+* current of R. The level shifter drains into AP, so its Vsd carries no signal.
 .subckt tanlix_core INP INN SUMP SUMN AP AN UP UN CR VBPC VDDA VSSA
 
 * SIDE P
