@@ -20,7 +20,7 @@ RSRCN inn_src inn 1k
 .meas tran in_max max v(id) from=20u to=40u
 .meas tran in_min min v(id) from=20u to=40u
 .meas tran gain_measured param='(out_max-out_min)/(in_max-in_min)'
-.meas tran gain_error_pct param='((out_max-out_min)/(in_max-in_min)/gain-1)*100'
+.meas tran gain_error_pct param='(gain_measured/gain-1)*100'
 
 .control
 set num_threads=1

@@ -98,12 +98,25 @@ class Decks(unittest.TestCase):
                 with open(os.path.join(ROOT, bench["deck"])) as handle:
                     self.assertIn("set num_threads=1", handle.read())
 
-    def test_decks_drive_through_one_kilohm_and_load_two_picofarad(self):
+    def test_row_decks_drive_through_one_kilohm_and_load_two_picofarad(self):
+        # body and switch simulate one device or the array alone, with no inputs
+        with open(os.path.join(ROOT, "signoff", "tanlix.toml"), "rb") as handle:
+            benches = tomllib.load(handle)["bench"]
         with open(os.path.join(ROOT, "benches", "drive.inc")) as handle:
-            text = handle.read().lower()
-        self.assertRegex(text, r"\br\w*\s+\S+\s+\S+\s+1k\b")
-        self.assertRegex(text, r"\bc\w*\s+\S+\s+\S+\s+2p\b")
-
+            shared = handle.read()
+        for bench in benches:
+            if bench["name"] in ("body", "switch"):
+                continue
+            with self.subTest(bench=bench["name"]):
+                with open(os.path.join(ROOT, bench["deck"])) as handle:
+                    text = handle.read()
+                if ".include benches/drive.inc" in text:
+                    text += shared
+                for pattern in (r"(?m)^RSRCP inp_src inp 1k\b", r"(?m)^RSRCN inn_src inn 1k\b",
+                                r"(?m)^RVCM vcm_src vcm 1k\b", r"(?m)^IREF 0 iref 20u\b",
+                                r"(?m)^RIREF iref 0 10meg\b", r"(?m)^CLOADP outp 0 2p\b",
+                                r"(?m)^CLOADN outn 0 2p\b"):
+                    self.assertRegex(text, pattern)
 
 if __name__ == "__main__":
     unittest.main()
