@@ -1,4 +1,4 @@
-.subckt tanlix_bias IREF AP AN CR UP UN SUMP SUMN VBPC IOTA ICMFB VDDA VSSA
+.subckt tanlix_bias IREF VCM AP AN CR UP UN SUMP SUMN VBPC IOTA ICMFB VDDA VSSA
 
 * NMOS REFERENCE
 * every NMOS mirror runs at 0.5 uA/um, L=4, so the sinks need only 0.1 V

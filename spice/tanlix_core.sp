@@ -3,15 +3,15 @@
 * device moves SP until the replica carries the input device's current.
 * XSHP is the only path from SUMP into the side, so SUMP carries exactly the
 * current of R. The level shifter drains into AP, so its Vsd carries no signal.
-.subckt tanlix_core INP INN SUMP SUMN AP AN UP UN CR VBPC VDDA VSSA
+.subckt tanlix_core INP INN SUMP SUMN AP AN UP UN CR VBPC SHP SHN RGP RGN VDDA VSSA
 
 * SIDE P
 * input and replica devices share AP, so the body effect cancels
 * 200/1 each for 0.8 mV pair offset sigma
 XINP1 DINP INP AP VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 XINP2 DINP INP AP VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
-XREPP1 DREPP SHP AP VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
-XREPP2 DREPP SHP AP VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XREPP1 DREPP RGP AP VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XREPP2 DREPP RGP AP VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 
 * cascodes, gates 0.3 V above the input so the pair Vds tracks the source node
 XCINP LOADP UP DINP VSSA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
@@ -42,8 +42,8 @@ XFEEDP UP SHP VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
 * SIDE N
 XINN1 DINN INN AN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 XINN2 DINN INN AN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
-XREPN1 DREPN SHN AN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
-XREPN2 DREPN SHN AN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XREPN1 DREPN RGN AN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XREPN2 DREPN RGN AN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 
 XCINN LOADN UN DINN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XCREPN ERRN UN DREPN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
