@@ -99,13 +99,14 @@ class Decks(unittest.TestCase):
                     self.assertIn("set num_threads=1", handle.read())
 
     def test_row_decks_drive_through_one_kilohm_and_load_two_picofarad(self):
-        # body and switch simulate one device or the array alone, with no inputs
+        # body, switch and neutraliser_forms simulate one device, the array or
+        # stand-alone input stages, not the macro
         with open(os.path.join(ROOT, "signoff", "tanlix.toml"), "rb") as handle:
             benches = tomllib.load(handle)["bench"]
         with open(os.path.join(ROOT, "benches", "drive.inc")) as handle:
             shared = handle.read()
         for bench in benches:
-            if bench["name"] in ("body", "switch"):
+            if bench["name"] in ("body", "switch", "neutraliser_forms"):
                 continue
             with self.subTest(bench=bench["name"]):
                 with open(os.path.join(ROOT, bench["deck"])) as handle:
