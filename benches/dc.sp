@@ -1,4 +1,4 @@
-Tanlix DC gain error and operating point
+Tanlix DC gain error, core transfer and saturation margins
 .include spice/tanlix.sp
 
 VDDA vdda 0 {vdd}
@@ -13,41 +13,113 @@ RSRCN inn_src inn 1k
 
 .include benches/drive.inc
 
-* +/-0.4 V differential at the output
-.dc VDIF {-0.4/gain} {0.4/gain} {0.4/gain}
-
-.meas dc out_lo find v(od) at={-0.4/gain}
-.meas dc out_hi find v(od) at={0.4/gain}
-.meas dc in_lo find v(id) at={-0.4/gain}
-.meas dc in_hi find v(id) at={0.4/gain}
-.meas dc gain_error_pct param='((out_hi-out_lo)/(in_hi-in_lo)/gain-1)*100'
-
-* share of the input that reaches R
-.meas dc rp_lo find v(xdut.xcore.sp) at={-0.4/gain}
-.meas dc rn_lo find v(xdut.xcore.sn) at={-0.4/gain}
-.meas dc rp_hi find v(xdut.xcore.sp) at={0.4/gain}
-.meas dc rn_hi find v(xdut.xcore.sn) at={0.4/gain}
-.meas dc r_transfer param='(rp_hi-rn_hi-rp_lo+rn_lo)/(in_hi-in_lo)'
-
-* OTA OPERATING POINT AT ZERO INPUT
-.meas dc ota_vip find v(xdut.senp) at=0
-.meas dc ota_vin find v(xdut.senn) at=0
-.meas dc ota_tail find v(xdut.xota.tail) at=0
-.meas dc ota_x1p find v(xdut.xota.x1p) at=0
-.meas dc ota_x1n find v(xdut.xota.x1n) at=0
-.meas dc ota_mzp find v(xdut.xota.mzp) at=0
-.meas dc ota_mzn find v(xdut.xota.mzn) at=0
-.meas dc ota_vop find v(outp) at=0
-.meas dc ota_von find v(outn) at=0
-.meas dc ota_vcmc find v(xdut.vcmc) at=0
-.meas dc ota_ibias find v(xdut.iota) at=0
-
-* CORE HEADROOM AT ZERO INPUT
-.meas dc core_ap find v(xdut.ap) at=0
-.meas dc core_sump find v(xdut.sump) at=0
-.meas dc core_cr find v(xdut.cr) at=0
+* gain and half of the 0.8 V differential full scale, as nodes the control
+* block can read
+VGAIN gain_node 0 {gain}
+RGAIN gain_node 0 1meg
+VHALF half_node 0 {0.4/gain}
+RHALF half_node 0 1meg
 
 .control
 set num_threads=1
+set nvds = ".msky130_fd_pr__nfet_g5v0d10v5[vds]"
+set nvdsat = ".msky130_fd_pr__nfet_g5v0d10v5[vdsat]"
+set pvds = ".msky130_fd_pr__pfet_g5v0d10v5[vds]"
+set pvdsat = ".msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+
+* devices whose terminals carry the signal; the Sooch mains of tanlix_bias
+* sit below saturation by design and carry no signal
+set nmos = ( xcore.xinp1 xcore.xinp2 xcore.xrepp1 xcore.xrepp2 xcore.xcinp xcore.xcrepp xcore.xshp xcore.xinn1 xcore.xinn2 xcore.xrepn1 xcore.xrepn2 xcore.xcinn xcore.xcrepn xcore.xshn xbias.xtailp1 xbias.xtailn1 xbias.xctr1 xota.xtail1 xota.xin1 xota.xin2 xota.xskp1 xota.xskn1 )
+set pmos = ( xcore.xldp1 xcore.xldp2 xcore.xldcp1 xcore.xldcp2 xcore.xshiftp1 xcore.xldn1 xcore.xldn2 xcore.xldcn1 xcore.xldcn2 xcore.xshiftn1 xbias.xfdp1 xbias.xfdp2 xbias.xfdpc1 xbias.xfdpc2 xbias.xfdn1 xbias.xfdn2 xbias.xfdnc1 xbias.xfdnc2 xbias.xdsp1 xbias.xdsp2 xbias.xdspc1 xbias.xdspc2 xbias.xdsn1 xbias.xdsn2 xbias.xdsnc1 xbias.xdsnc2 xota.xld1 xota.xld2 xota.xcsp xota.xcsn )
+
+op
+let x = v(gain_node)
+set gain = "$&x"
+let x = v(half_node)
+set half = "$&x"
+let x = -v(half_node)
+set minus_half = "$&x"
+let x = 2*v(half_node)
+set full = "$&x"
+let x = -2*v(half_node)
+set minus_full = "$&x"
+
+* OPERATING POINT AT ZERO INPUT
+let x = v(xdut.senp)
+echo "ota_vip = $&x"
+let x = v(xdut.senn)
+echo "ota_vin = $&x"
+let x = v(xdut.xota.tail)
+echo "ota_tail = $&x"
+let x = v(xdut.xota.x1p)
+echo "ota_x1p = $&x"
+let x = v(xdut.xota.x1n)
+echo "ota_x1n = $&x"
+let x = v(outp)
+echo "ota_vop = $&x"
+let x = v(outn)
+echo "ota_von = $&x"
+let x = v(xdut.vcmc)
+echo "ota_vcmc = $&x"
+let x = v(xdut.ap)
+echo "core_ap = $&x"
+let x = v(xdut.sump)
+echo "core_sump = $&x"
+let x = v(xdut.cr)
+echo "core_cr = $&x"
+
+* SATURATION MARGIN
+* worst Vds - Vdsat at zero input and at both full-scale peaks
+set worst = 10
+foreach input 0 $full $minus_full
+  alter vdif dc = $input
+  op
+  foreach device $nmos
+    let margin = abs(@m.xdut.$device$nvds) - abs(@m.xdut.$device$nvdsat)
+    let least = $worst
+    if margin < least
+      set worst = "$&margin"
+      set worst_device = $device
+      set worst_input = $input
+    end
+  end
+  foreach device $pmos
+    let margin = abs(@m.xdut.$device$pvds) - abs(@m.xdut.$device$pvdsat)
+    let least = $worst
+    if margin < least
+      set worst = "$&margin"
+      set worst_device = $device
+      set worst_input = $input
+    end
+  end
+end
+let x = $worst*1000
+echo "sat_margin_mv = $&x"
+echo "least margin in $worst_device with $worst_input V in"
+
+* GAIN AND CORE TRANSFER AT HALF SCALE
+* at the bench's 20 uA, then with IREF 20 % low and 20 % high
+foreach microamps 20 16 24
+  let x = $microamps*1e-6
+  alter iref dc = $&x
+  alter vdif dc = $minus_half
+  op
+  let x = v(od)
+  set out_lo = "$&x"
+  let x = v(id)
+  set in_lo = "$&x"
+  let x = v(xdut.xcore.sp) - v(xdut.xcore.sn)
+  set r_lo = "$&x"
+  alter vdif dc = $half
+  op
+  let gain_error = ((v(od) - $out_lo)/(v(id) - $in_lo)/$gain - 1)*100
+  let transfer = (v(xdut.xcore.sp) - v(xdut.xcore.sn) - $r_lo)/(v(id) - $in_lo)
+  if $microamps = 20
+    echo "gain_error_pct = $&gain_error"
+    echo "r_transfer = $&transfer"
+  else
+    echo "gain_error_pct_iref$microamps = $&gain_error"
+  end
+end
 .endc
 .end

@@ -57,12 +57,19 @@ def thd_dbc(times, values, fundamental=FUNDAMENTAL_HZ):
 
 
 def main(arguments):
-    # arguments: [wave file] [figure name]; thd_wave.txt and thd_dbc by default
-    wave = arguments[0] if arguments else "thd_wave.txt"
-    figure = arguments[1] if len(arguments) > 1 else "thd_dbc"
+    # arguments: pairs of wave file and figure name; thd_wave.txt and thd_dbc by default
+    if not arguments:
+        arguments = ["thd_wave.txt", "thd_dbc"]
+    elif len(arguments) == 1:
+        arguments = [arguments[0], "thd_dbc"]
+    if len(arguments) % 2:
+        raise ValueError("expected pairs of wave file and figure name")
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    times, values = read_wave(os.path.join(folder, wave))
-    print(f"{figure} = {thd_dbc(times, values):.2f}")
+    figures = []
+    for wave, figure in zip(arguments[::2], arguments[1::2]):
+        times, values = read_wave(os.path.join(folder, wave))
+        figures.append(f"{figure} = {thd_dbc(times, values):.2f}")
+    print("\n".join(figures))
 
 
 if __name__ == "__main__":

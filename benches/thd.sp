@@ -14,11 +14,21 @@ RSRCN inn_src inn 1k
 .control
 set num_threads=1
 
-* four periods after 20 us of settling, on a uniform grid for benches/thd.py
-tran 5n 60u 20u 5n
-linearize v(outp) v(outn)
-let vout = v(outp) - v(outn)
-set wr_singlescale
-wrdata thd_wave.txt vout
+* four periods after 20 us of settling, on a uniform grid for benches/thd.py,
+* at the bench's 20 uA and with IREF 20 % low and 20 % high
+foreach microamps 20 16 24
+  let amps = $microamps*1e-6
+  alter iref dc = $&amps
+  tran 5n 60u 20u 5n
+  linearize v(outp) v(outn)
+  let vout = v(outp) - v(outn)
+  set wr_singlescale
+  set suffix = ".txt"
+  if $microamps = 20
+    wrdata thd_wave.txt vout
+  else
+    wrdata thd_wave_iref$microamps$suffix vout
+  end
+end
 .endc
 .end

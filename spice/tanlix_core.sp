@@ -18,17 +18,20 @@ XCINP LOADP UP DINP VSSA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5
 XCREPP ERRP UP DREPP VSSA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
 * cascoded mirror load, long L for matching
-XLDP1 LDAP LOADP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XLDCP1 LOADP VBPC LDAP VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XLDP2 LDBP LOADP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XLDCP2 ERRP VBPC LDBP VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+* 100 wide keeps Vsat near 0.3 V, so the cascode on ERRP stays saturated
+* at the ss_hot gain-2 peaks
+XLDP1 LDAP LOADP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
+XLDCP1 LOADP VBPC LDAP VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XLDP2 LDBP LOADP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
+XLDCP2 ERRP VBPC LDBP VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 
 * dominant pole of the local loop, about 30 MHz crossover
 XCOMPP ERRP VSSA sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * shunt device
 * the only path from SUMP into the side, so SUMP carries the current of R
-XSHP SUMP ERRP SP VSSA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+* 100/0.5 holds ERRP near 2.0 V at 80 uA on the gain-2 peaks
+XSHP SUMP ERRP SP VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
 
 * level shift from the replica gate down to SP
 * The drain returns to the source node, so its Vsd follows the input and its
@@ -48,14 +51,14 @@ XREPN2 DREPN RGN AN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=2
 XCINN LOADN UN DINN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XCREPN ERRN UN DREPN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
-XLDN1 LDAN LOADN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XLDCN1 LOADN VBPC LDAN VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XLDN2 LDBN LOADN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XLDCN2 ERRN VBPC LDBN VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XLDN1 LDAN LOADN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
+XLDCN1 LOADN VBPC LDAN VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XLDN2 LDBN LOADN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
+XLDCN2 ERRN VBPC LDBN VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 
 XCOMPN ERRN VSSA sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
-XSHN SUMN ERRN SN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XSHN SUMN ERRN SN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
 
 XSHIFTN1 AN SN SHN SHN sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 XSHIFTN2 AN SN SHN SHN sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6

@@ -103,6 +103,28 @@ class CommandLine(unittest.TestCase):
             self.assertEqual(result.returncode, 0, result.stderr)
             self.assertEqual(result.stdout.strip(), "tail_thd_dbc = -60.00")
 
+    def test_pairs_print_in_order(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "a.txt", *record({1: 0.4, 2: 0.004}))
+            write(folder, "b.txt", *record({1: 0.4, 3: 0.0004}))
+            result = self.run_script(folder, "b.txt", "second", "a.txt", "first")
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertEqual(result.stdout.split("\n")[:2], ["second = -60.00", "first = -40.00"])
+
+    def test_missing_second_wave_prints_nothing(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "a.txt", *record({1: 0.4, 2: 0.004}))
+            result = self.run_script(folder, "a.txt", "first", "b.txt", "second")
+            self.assertNotEqual(result.returncode, 0)
+            self.assertEqual(result.stdout, "")
+
+    def test_unpaired_arguments_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "a.txt", *record({1: 0.4, 2: 0.004}))
+            result = self.run_script(folder, "a.txt", "first", "a.txt")
+            self.assertNotEqual(result.returncode, 0)
+            self.assertEqual(result.stdout, "")
+
     def test_missing_wave_exits_non_zero(self):
         with tempfile.TemporaryDirectory() as folder:
             result = self.run_script(folder)
