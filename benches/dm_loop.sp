@@ -32,6 +32,8 @@ CWOUTP outp 0 60f
 CWOUTN outn 0 60f
 CWCR cr 0 20f
 CWVCMC vcmc 0 20f
+CWELLP shp 0 135f
+CWELLN shn 0 135f
 
 * PROBE
 * sense sources on the string side, injection towards the OTA side

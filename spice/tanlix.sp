@@ -19,4 +19,11 @@ CWOUTN OUTN VSSA 60f
 CWCR CR VSSA 20f
 CWVCMC VCMC VSSA 20f
 
+* WELL LOADS
+* shifter n-wells to substrate at 120 aF/um2. Each 100/1 shifter is taken as
+* four 25 um fingers in its own well with a tap ring, about 10 um by 28 um,
+* so 1120 um2 a side.
+CWELLP SHP VSSA 135f
+CWELLN SHN VSSA 135f
+
 .ends tanlix

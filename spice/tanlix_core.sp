@@ -23,8 +23,18 @@ XLDCP1 LOADP VBPC LDAP VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.
 XLDP2 LDBP LOADP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XLDCP2 ERRP VBPC LDBP VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
-* dominant pole of the local loop, about 30 MHz crossover
-XCOMPP ERRP VSSA sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+* dominant pole and zero of the local loop
+* The zero, near 55 MHz at tt, gives back the phase that the mirror pole takes
+* at crossover. Six units in parallel keep the loop gain above the zero below
+* -8 dB, so the loop does not cross 0 dB again there. A larger capacitor
+* instead costs 8 dB of THD at gain 2.
+XCOMPP NULLP VSSA sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XNULLP1 ERRP NULLP VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XNULLP2 ERRP NULLP VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XNULLP3 ERRP NULLP VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XNULLP4 ERRP NULLP VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XNULLP5 ERRP NULLP VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XNULLP6 ERRP NULLP VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
 
 * shunt device
 * the only path from SUMP into the side, so SUMP carries the current of R
@@ -53,7 +63,13 @@ XLDCN1 LOADN VBPC LDAN VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.
 XLDN2 LDBN LOADN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XLDCN2 ERRN VBPC LDBN VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
-XCOMPN ERRN VSSA sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCOMPN NULLN VSSA sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XNULLN1 ERRN NULLN VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XNULLN2 ERRN NULLN VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XNULLN3 ERRN NULLN VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XNULLN4 ERRN NULLN VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XNULLN5 ERRN NULLN VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XNULLN6 ERRN NULLN VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
 
 XSHN SUMN ERRN SN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
