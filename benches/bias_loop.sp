@@ -35,6 +35,8 @@ CWOUTP outp 0 60f
 CWOUTN outn 0 60f
 CWCR cr 0 20f
 CWVCMC vcmc 0 20f
+CWELLP shp 0 135f
+CWELLN shn 0 135f
 
 * PROBE
 VSA nref jun dc 0

@@ -20,7 +20,7 @@ CLOADN outn 0 2p
 
 * the macro's wiring, with each local loop opened at the replica gate
 XCORE inp inn sump sumn ap an up un cr vbpc shp shn rgp rgn vdda 0 tanlix_core
-XBIAS iref vcm ap an cr up un sump sumn vbpc iota icmfb vdda 0 tanlix_bias
+XBIAS iref vcm nref nref ap an cr up un sump sumn vbpc iota icmfb vdda 0 tanlix_bias
 XOTA senn senp outp outn vcmc iota vdda 0 tanlix_ota
 XCMFB outp outn senp senn vcm vcmc icmfb vdda 0 tanlix_cmfb
 XRL outp outn sump sumn senp senn sel0 sel1 sel2 sel3 vddd vdda 0 tanlix_rl_array
