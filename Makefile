@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tran test unit signoff pending clean
+.PHONY: all tran test unit signoff pending crossings clean
 
 all: tran
 
@@ -22,6 +22,16 @@ signoff:
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# RUNS OUTSIDE CI
+# each block's shortest bench at the corners the table leaves out, and the
+# whole circuit swept to +/-1.2 V both ways; results go in doc/design_review.rst
+CROSSINGS := ss_cold_passives_low,ss_hot_passives_low,ff_hot_low_supply,ff_cold_passives_high
+
+crossings:
+	$(SIGNOFF) sim runs/crossings.toml dc core_loop bias_loop dm_loop cm_loop switch --corner $(CROSSINGS) --samples 0
+	$(SIGNOFF) sim runs/crossings.toml startup --corner ff_cold_vddd_low
+	$(SIGNOFF) sim runs/crossings.toml latch_sweep --corner ff_cold --at gain=2,16
 
 pending:
 	@echo "== signoff/pending"

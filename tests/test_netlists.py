@@ -91,8 +91,10 @@ class Corners(unittest.TestCase):
 
 class Decks(unittest.TestCase):
     def test_every_bench_runs_one_thread(self):
-        with open(os.path.join(ROOT, "signoff", "tanlix.toml"), "rb") as handle:
-            benches = tomllib.load(handle)["bench"]
+        benches = []
+        for config in ("signoff/tanlix.toml", "runs/crossings.toml"):
+            with open(os.path.join(ROOT, config), "rb") as handle:
+                benches += tomllib.load(handle).get("bench", [])
         for bench in benches:
             with self.subTest(bench=bench["name"]):
                 with open(os.path.join(ROOT, bench["deck"])) as handle:
