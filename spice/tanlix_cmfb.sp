@@ -1,8 +1,7 @@
 * Common-mode feedback of the OTA outputs, and the summing-node bleed.
-* ICMFB takes 10 uA sourced by tanlix_bias. VCMC drives the OTA's first-stage
-* PMOS loads as the output of a PMOS mirror: when the output common mode
-* rises, VCMC falls, the loads pull the first stage up and the PMOS second
-* stage turns down.
+* ICMFB takes 10 uA sourced by tanlix_bias. VCMC is the diode of a PMOS mirror
+* into the OTA's first-stage loads: when the output common mode rises, VCMC
+* falls, the loads pull the first stage up and the PMOS second stage turns down.
 .subckt tanlix_cmfb OUTP OUTN SENP SENN VCM VCMC ICMFB VDDA VSSA
 
 * OUTPUT COMMON-MODE SENSE
@@ -15,17 +14,34 @@ XRSN2 SN1 CMS VSSA sky130_fd_pr__res_high_po w=0.69 l=100
 XCSP OUTP CMS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCSN OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* ERROR AMPLIFIER
-* 10 uA diode, tail 20 uA
+* ERROR AMPLIFIER, FAST PATH
+* Sets the loop's crossover. On its own it would have to run unbalanced to
+* feed XDA the loads' share of the OTA tail, which left the outputs 10 mV or
+* more above VCM, so its DC balance is left to the slow path below.
 XBD ICMFB ICMFB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTAIL1 CT ICMFB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* NMOS pair, inputs near 1.65 V
-XEA1 VCMC CMS CT VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XEA2 EAD VCM CT VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* diode loads; the VCMC diode is half an OTA load, so 10 uA here gives
-* the 20 uA that each OTA load must carry at balance
-XDA VCMC VCMC VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XDB EAD EAD VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XTAIL1 CT ICMFB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; 23 uA
+* L=2 keeps gm low, for a crossover of 5 to 9.5 MHz
+XEA1 VCMC CMS CT VSSA sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XEA2 EAD VCM CT VSSA sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* XDA carries about 7.5 uA for the loads, so XTRIM makes up 3 to 4.6 uA of
+* the 11.5 uA in XEA1, with margin either way for mismatch
+XDA VCMC VCMC VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDB EAD EAD VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* three times the density of XTMB, so TRIM rests near TMD at 3.3 uA
+XTRIM VCMC TRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* ERROR AMPLIFIER, SLOW PATH
+* Symmetric pair with a mirror load: it balances only when CMS equals VCM,
+* and its output integrates on XCT1 until XTRIM carries whatever current the
+* fast pair and the OTA loads disagree on. Gate area is kept at 32 um2,
+* because a larger gate at CMS costs several degrees of common-mode margin.
+XTT TT ICMFB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 2 uA
+XTA TMD CMS TT VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTB TRIM VCM TT VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTMA TMD TMD VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTMB TRIM TMD VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* to VDDA, so TRIM starts high and XTRIM starts off at power-up
+XCT1 TRIM VDDA sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * SUMMING-NODE BLEED
 * Rb, 48 kOhm of eight units from each sense node to VCM: the only DC path
