@@ -20,8 +20,8 @@ CLOADN outn 0 2p
 
 * the macro's wiring, with each local loop opened at the replica gate
 XCORE inp inn sump sumn ap an up un cr vbpc shp shn rgp rgn vdda 0 tanlix_core
-XBIAS iref vcm nref nref ap an cr up un sump sumn vbpc iota icmfb vdda 0 tanlix_bias
-XOTA senn senp outp outn vcmc iota vdda 0 tanlix_ota
+XBIAS iref vcm nref nref ap an cr up un sump sumn vbpc iota icmfb vboost vdda 0 tanlix_bias
+XOTA senn senp outp outn vcmc iota vboost ocg ocg vdda 0 tanlix_ota
 XCMFB outp outn senp senn vcm vcmc icmfb vdda 0 tanlix_cmfb
 XRL outp outn sump sumn senp senn sel0 sel1 sel2 sel3 vddd vdda 0 tanlix_rl_array
 CWINP inp 0 30f

@@ -29,7 +29,7 @@ set pvdsat = ".msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 
 * devices whose terminals carry the signal; the Sooch mains of tanlix_bias
 * sit below saturation by design and carry no signal
-set nmos = ( xcore.xinp1 xcore.xinp2 xcore.xrepp1 xcore.xrepp2 xcore.xcinp xcore.xcrepp xcore.xshp xcore.xinn1 xcore.xinn2 xcore.xrepn1 xcore.xrepn2 xcore.xcinn xcore.xcrepn xcore.xshn xbias.xtailp1 xbias.xtailn1 xbias.xctr1 xota.xtail1 xota.xin1 xota.xin2 xota.xskp1 xota.xskn1 )
+set nmos = ( xcore.xinp1 xcore.xinp2 xcore.xrepp1 xcore.xrepp2 xcore.xcinp xcore.xcrepp xcore.xshp xcore.xinn1 xcore.xinn2 xcore.xrepn1 xcore.xrepn2 xcore.xcinn xcore.xcrepn xcore.xshn xbias.xtailp1 xbias.xtailn1 xbias.xctr1 xota.xtail1 xota.xin1 xota.xin2 xota.xskp1 xota.xskn1 xota.xtail2 )
 set pmos = ( xcore.xldp1 xcore.xldp2 xcore.xldcp1 xcore.xldcp2 xcore.xshiftp1 xcore.xldn1 xcore.xldn2 xcore.xldcn1 xcore.xldcn2 xcore.xshiftn1 xbias.xfdp1 xbias.xfdp2 xbias.xfdpc1 xbias.xfdpc2 xbias.xfdn1 xbias.xfdn2 xbias.xfdnc1 xbias.xfdnc2 xbias.xdsp1 xbias.xdsp2 xbias.xdspc1 xbias.xdspc2 xbias.xdsn1 xbias.xdsn2 xbias.xdsnc1 xbias.xdsnc2 xota.xld1 xota.xld2 xota.xcsp xota.xcsn )
 
 op
@@ -69,12 +69,14 @@ let x = v(xdut.cr)
 echo "core_cr = $&x"
 
 * SATURATION MARGIN
-* worst Vds - Vdsat at zero input and at both full-scale peaks
+* worst Vds - Vdsat at zero input and at both full-scale peaks; a device
+* that cannot be read keeps -1 V and fails the row
 set worst = 10
 foreach input 0 $full $minus_full
   alter vdif dc = $input
   op
   foreach device $nmos
+    let margin = -1
     let margin = abs(@m.xdut.$device$nvds) - abs(@m.xdut.$device$nvdsat)
     let least = $worst
     if margin < least
@@ -84,6 +86,7 @@ foreach input 0 $full $minus_full
     end
   end
   foreach device $pmos
+    let margin = -1
     let margin = abs(@m.xdut.$device$pvds) - abs(@m.xdut.$device$pvdsat)
     let least = $worst
     if margin < least

@@ -20,8 +20,8 @@ CLOADN outn 0 2p
 
 * the macro's wiring, with the loop opened between string and OTA
 XCORE inp inn sump sumn ap an up un cr vbpc shp shn shp shn vdda 0 tanlix_core
-XBIAS iref vcm nref nref ap an cr up un sump sumn vbpc iota icmfb vdda 0 tanlix_bias
-XOTA otan otap outp outn vcmc iota vdda 0 tanlix_ota
+XBIAS iref vcm nref nref ap an cr up un sump sumn vbpc iota icmfb vboost vdda 0 tanlix_bias
+XOTA otan otap outp outn vcmc iota vboost ocg ocg vdda 0 tanlix_ota
 XCMFB outp outn senp senn vcm vcmc icmfb vdda 0 tanlix_cmfb
 XRL outp outn sump sumn senp senn sel0 sel1 sel2 sel3 vddd vdda 0 tanlix_rl_array
 CWSUMP sump 0 40f
@@ -58,12 +58,27 @@ let tvc = ac1.tv
 let loop = (tvc*ti - 1)/(tvc + ti + 2)
 let loop_db = db(loop)
 let loop_deg = cph(loop)*180/pi
+* A failed meas leaves its vector as it was, so each one starts from a value
+* that fails the check below. The phase at 1kHz must lie between 0 and
+* -360 deg: a loop that starts at a positive phase has the wrong sign at DC,
+* and its margin would read near 360 deg.
+let dc_gain_db = -1000
+let start_deg = -1000
+let crossover_hz = -1
+let phase_deg = -1000
 meas ac dc_gain_db find loop_db at=1k
+meas ac start_deg find loop_deg at=1k
 meas ac crossover_hz when loop_db=0 fall=1
-meas ac phase_deg find loop_deg at=crossover_hz
+if crossover_hz gt 0
+  meas ac phase_deg find loop_deg at=crossover_hz
+end
 let pm = phase_deg + 180
-echo "pm_deg = $&pm"
 let crossover = crossover_hz/1e6
-echo "crossover_mhz = $&crossover"
+if (crossover_hz gt 0) and (phase_deg gt -999) and (dc_gain_db gt 0) and (start_deg lt 0) and (start_deg gt -360) and (phase_deg lt 0)
+  echo "pm_deg = $&pm"
+  echo "crossover_mhz = $&crossover"
+else
+  echo "loop-gain measurement failed or the loop is not negative feedback, no figures printed"
+end
 .endc
 .end

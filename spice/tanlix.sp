@@ -1,8 +1,8 @@
 .subckt tanlix INP INN OUTP OUTN VCM IREF SEL0 SEL1 SEL2 SEL3 VDDA VDDD VSSA
 
 XCORE INP INN SUMP SUMN AP AN UP UN CR VBPC SHP SHN SHP SHN VDDA VSSA tanlix_core
-XBIAS IREF VCM NREF NREF AP AN CR UP UN SUMP SUMN VBPC IOTA ICMFB VDDA VSSA tanlix_bias
-XOTA SENN SENP OUTP OUTN VCMC IOTA VDDA VSSA tanlix_ota
+XBIAS IREF VCM NREF NREF AP AN CR UP UN SUMP SUMN VBPC IOTA ICMFB VBOOST VDDA VSSA tanlix_bias
+XOTA SENN SENP OUTP OUTN VCMC IOTA VBOOST OCG OCG VDDA VSSA tanlix_ota
 XCMFB OUTP OUTN SENP SENN VCM VCMC ICMFB VDDA VSSA tanlix_cmfb
 XRL OUTP OUTN SUMP SUMN SENP SENN SEL0 SEL1 SEL2 SEL3 VDDD VDDA VSSA tanlix_rl_array
 

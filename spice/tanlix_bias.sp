@@ -1,9 +1,10 @@
 * Two references. IREF sets the currents that flow through transistors alone
-* (tails, OTA and CMFB bias, cascode gates). Every current whose I R drop
-* sets the core's headroom (drain sources, feeds, centre-tap sink) is a copy
+* (tails, OTA and CMFB bias, core load cascode gate). Every current whose I R
+* drop sets a headroom (drain sources, feeds, centre-tap sink, OTA booster
+* gate) is a copy
 * of VCM across eleven res_high_po units, so B R/2 and F Rfeed stay at 0.30 V
 * over IREF and the resistor corner.
-.subckt tanlix_bias IREF VCM NREF NSENSE AP AN CR UP UN SUMP SUMN VBPC IOTA ICMFB VDDA VSSA
+.subckt tanlix_bias IREF VCM NREF NSENSE AP AN CR UP UN SUMP SUMN VBPC IOTA ICMFB VBOOST VDDA VSSA
 
 * IREF REFERENCE
 * Sooch cascode: main and cascode share one gate, so every copy's main device
@@ -133,6 +134,21 @@ XRFC1 VDDA RFC1 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
 XPFC FCD FCD RFC1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=29 as=29 pd=200.6 ps=200.6
 XRFC2 FCD RFC2 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
 XRFC3 RFC2 BPFC VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+
+* OTA TAIL BOOSTER GATE
+* a reference leg's copy through three units into a diode at the density of
+* the OTA's booster device, so the OTA's tail keeps 0.45 V less a body effect
+* over IREF and the resistor corner
+XROT1 VDDA ROT1 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XROT2 ROT1 ROT2 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XROT3 ROT2 ROT3 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XROT4 ROT3 ROT4 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XPBS PBSD BPD ROT4 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=29 as=29 pd=200.6 ps=200.6
+XPBSC VBOOST BPC PBSD VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XRBS1 VBOOST RBS1 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XRBS2 RBS1 RBS2 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XRBS3 RBS2 NBS VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XNBS NBS NBS VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * LEVEL-SHIFT FEEDS INTO UP, UN
 * UP rises to about 2.2 V at the gain-2 peaks, so the feeds take only one

@@ -173,10 +173,7 @@ class Dc(DeckCase):
         self.assertAlmostEqual(self.figure(figures, "sat_margin_mv"), 45.0, delta=0.01)
         self.assertEqual(self.least_device(log), ("xbias.xfdn2", 0.4))
 
-    # The deck skips a device it cannot read and prints the least margin of the
-    # rest. Only signoff voiding a run on any ngspice error keeps that figure
-    # from passing. Drop the decorator once the deck fails such a run itself.
-    @unittest.expectedFailure
+    # an unreadable device must not leave the other devices' least margin
     def test_missing_device_prints_no_passing_margin(self):
         _, figures = self.run_deck(2, 0.035, 0.060, drop="XSKN1")
         margin = number(figures, "sat_margin_mv")

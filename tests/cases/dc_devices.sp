@@ -122,6 +122,7 @@ VTAIL tail 0 0.6
 VX1P x1p 0 2.16
 VX1N x1n 0 2.17
 XTAIL1 ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
+XTAIL2 ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
 XIN1 nd ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
 XIN2 ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
 XSKP1 ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
