@@ -41,8 +41,9 @@ loads 0.2 to 0.3 V more Vsd. We estimated its effect outside signoff, with
 ideal sources in a copy of the testbench (6 uA more into each summing node,
 12 uA more out of CR, VBPC 0.25 V lower at the cascodes). The loop gain at
 1 kHz rises by 2 to 9 dB, the crossover moves up by 15 to 30 %, and the
-margin at gain 2 reads 74.5 to 87.6 deg. The row must be run again once the
-new bias lands.
+margin at gain 2 reads 74.5 to 87.6 deg. With the new bias and the wider
+loads and shunts in place, the signoff run gives 72.4 to 83.5 deg at the four
+corners and gains 2 and 16.
 
 ## Rejected forms
 

@@ -8,5 +8,8 @@ Cause: UP sits a feed resistor above the replica's gate and follows the
 input up to about 2.2 V, which leaves too little for a degenerated source
 plus a cascode below 3.0 V.
 
-Fix: the feeds have no cascode. Their two res_high_po units of degeneration
-hold the feed current within about 0.01 % over that swing.
+Fix, first cut: the feeds had no cascode, with two res_high_po units of
+degeneration. That fix fell short at ss_hot, where the feed left saturation
+at the gain-2 peak (see thd-stretch-ss-hot.md). The feeds now take one unit
+of degeneration (0.15 V) and a cascode whose gate comes from a replica leg,
+which fits under UP with at least 120 mV over Vdsat on both devices.

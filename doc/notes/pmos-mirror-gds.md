@@ -9,6 +9,7 @@ difference moving with the loop's error node. The mirror's ratio then
 depended on gds, and the replica was not held at exactly the input
 device's current.
 
-Fix: the mirror is cascoded (50/4 devices under 50/1 cascodes, gate bias
-VBPC from a replica in tanlix_bias with 0.3 V left across the main
-devices). core_transfer reads 1.00056 to 1.00100 in the signoff run.
+Fix: the mirror is cascoded. The loads are now 100/4 under 100/1 cascodes,
+with the gate bias VBPC from a weak diode in tanlix_bias that leaves the
+loads about 0.1 V over Vdsat. core_transfer reads 1.0007 to 1.0009 in the
+signoff run.
