@@ -1,41 +1,12 @@
 Tanlix input stage local loop gain by Tian's method at the replica gates
-VDDA vdda 0 {vdd}
-VDDD vddd 0 {vddd}
+.include benches/open_loops.inc
 
-VINP inp_src 0 1.65
-VINN inn_src 0 1.65
-RSRCP inp_src inp 1k
-RSRCN inn_src inn 1k
-
-IREF 0 iref 20u
-RIREF iref 0 10meg
-VCMREF vcm_src 0 1.65
-RVCM vcm_src vcm 1k
-ESEL0 sel0 0 vddd 0 {gain == 2 ? 1 : 0}
-ESEL1 sel1 0 vddd 0 {gain == 4 ? 1 : 0}
-ESEL2 sel2 0 vddd 0 {gain == 8 ? 1 : 0}
-ESEL3 sel3 0 vddd 0 {gain == 16 ? 1 : 0}
-CLOADP outp 0 2p
-CLOADN outn 0 2p
-
-* the macro's wiring, with each local loop opened at the replica gate
-XCORE inp inn sump sumn ap an up un cr vbpc shp shn rgp rgn vdda 0 tanlix_core
-XBIAS iref vcm nref nref ap an cr up un sump sumn vbpc iota icmfb vboost vdda 0 tanlix_bias
-XOTA senn senp outp outn vcmc iota vboost ocg ocg vdda 0 tanlix_ota
-XCMFB outp outn senp senn vcm vcmc icmfb vdda 0 tanlix_cmfb
-XRL outp outn sump sumn senp senn sel0 sel1 sel2 sel3 vddd vdda 0 tanlix_rl_array
-CWINP inp 0 30f
-CWINN inn 0 30f
-CWSUMP sump 0 40f
-CWSUMN sumn 0 40f
-CWSENP senp 0 30f
-CWSENN senn 0 30f
-CWOUTP outp 0 60f
-CWOUTN outn 0 60f
-CWCR cr 0 20f
-CWVCMC vcmc 0 20f
-CWELLP shp 0 135f
-CWELLN shn 0 135f
+* other loops closed, each local loop opened at the replica gate
+VJSENP senp otap 0
+VJSENN senn otan 0
+VJCM vcmc cmota 0
+VJREF nref nsense 0
+VJBOOST ocg cgt 0
 
 * PROBE
 * sense sources on the shifter side, injection towards the replica gate

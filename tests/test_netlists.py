@@ -105,16 +105,19 @@ class Decks(unittest.TestCase):
         # stand-alone input stages, not the macro
         with open(os.path.join(ROOT, "signoff", "tanlix.toml"), "rb") as handle:
             benches = tomllib.load(handle)["bench"]
-        with open(os.path.join(ROOT, "benches", "drive.inc")) as handle:
-            shared = handle.read()
+        shared = {}
+        for name in ("drive.inc", "open_loops.inc"):
+            with open(os.path.join(ROOT, "benches", name)) as handle:
+                shared[name] = handle.read()
         for bench in benches:
             if bench["name"] in ("body", "switch", "neutraliser_forms"):
                 continue
             with self.subTest(bench=bench["name"]):
                 with open(os.path.join(ROOT, bench["deck"])) as handle:
                     text = handle.read()
-                if ".include benches/drive.inc" in text:
-                    text += shared
+                for name, included in shared.items():
+                    if f".include benches/{name}" in text:
+                        text += included
                 for pattern in (r"(?m)^RSRCP inp_src inp 1k\b", r"(?m)^RSRCN inn_src inn 1k\b",
                                 r"(?m)^RVCM vcm_src vcm 1k\b", r"(?m)^IREF 0 iref 20u\b",
                                 r"(?m)^RIREF iref 0 10meg\b", r"(?m)^CLOADP outp 0 2p\b",
