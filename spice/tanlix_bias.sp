@@ -1,9 +1,8 @@
 * Two references. IREF sets the currents that flow through transistors alone
 * (tails, OTA and CMFB bias, core load cascode gate). Every current whose I R
 * drop sets a headroom (drain sources, feeds, centre-tap sink, OTA booster
-* gate) is a copy
-* of VCM across eleven res_high_po units, so B R/2 and F Rfeed stay at 0.30 V
-* over IREF and the resistor corner.
+* gate) is a copy of VCM across eleven res_high_po units, so B R/2 and
+* F Rfeed stay at 0.30 V over IREF and the resistor corner.
 .subckt tanlix_bias IREF VCM NREF NSENSE AP AN CR UP UN SUMP SUMN VBPC IOTA ICMFB VBOOST VDDA VSSA
 
 * IREF REFERENCE
@@ -47,8 +46,9 @@ XDLC VBPC VBPC VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd
 * VCM REFERENCE
 * The amplifier holds NREF at VCM, so the eleven units carry VCM/(11 Ru), about
 * 25 uA. Its input NSENSE is a port of its own, joined to NREF one level up,
-* so that a testbench can break the loop there. BPD is a slow node: every degenerated PMOS gate hangs on it, and
-* CBPD to VDDA makes it the dominant pole and keeps Vsg steady against VDDA.
+* so that a testbench can break the loop there. BPD is a slow node: every
+* degenerated PMOS gate hangs on it, and CBPD to VDDA makes it the dominant
+* pole and keeps Vsg steady against VDDA.
 XAT AT IREF VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6 ; 1 uA, low gm for a slow loop
 XA1 AD NSENSE AT VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XA2 BPD VCM AT VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
@@ -92,9 +92,10 @@ XDSNC1 SUMN BPC DSN VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=2
 XDSNC2 SUMN BPC DSN VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 
 * CENTRE-TAP SINK
-* One reference leg into an NMOS diode, four copies at CR. CR sits near
-* 0.25 V at ss_cold, below what a cascode needs, so the sink is a single
-* long-channel device like the tails; it carries common mode only.
+* One reference leg into a two-device NMOS diode, four times its current at
+* CR. CR sits near 0.15 V at ss_cold, below what a cascode needs, so the sink
+* is a single long-channel device like the tails, deep in weak inversion. It
+* carries common mode only.
 * XPCR has no cascode because the cascode gates below are made from its
 * current; 0.6 V of degeneration holds it within 0.3 % over its drain swing.
 XRCR1 VDDA RCR1 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
