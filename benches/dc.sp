@@ -13,6 +13,40 @@ RSRCN inn_src inn 1k
 
 .include benches/drive.inc
 
+* SHADOW DEVICES
+* The drawn core's devices are renumbered in its extraction, so each one's
+* margin is read from a copy that sees the same terminal voltages.
+ESAP sap 0 xdut.ap 0 1
+ESAN san 0 xdut.an 0 1
+ESUP sup 0 xdut.up 0 1
+ESUN sun 0 xdut.un 0 1
+ESSHP sshp 0 xdut.shp 0 1
+ESSHN sshn 0 xdut.shn 0 1
+ESLOADP sloadp 0 xdut.loadp 0 1
+ESLOADN sloadn 0 xdut.loadn 0 1
+ESERRP serrp 0 xdut.errp 0 1
+ESERRN serrn 0 xdut.errn 0 1
+ESSUMP ssump 0 xdut.sump 0 1
+ESSUMN ssumn 0 xdut.sumn 0 1
+ESDINP sdinp 0 xdut.xcore.dinp 0 1
+ESDINN sdinn 0 xdut.xcore.dinn 0 1
+ESDREPP sdrepp 0 xdut.xcore.drepp 0 1
+ESDREPN sdrepn 0 xdut.xcore.drepn 0 1
+ESSP ssp 0 xdut.xcore.sp 0 1
+ESSN ssn 0 xdut.xcore.sn 0 1
+XSINP sdinp inp sap 0 sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XSINN sdinn inn san 0 sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XSREPP sdrepp sshp sap 0 sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XSREPN sdrepn sshn san 0 sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XSCINP sloadp sup sdinp 0 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XSCINN sloadn sun sdinn 0 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XSCREPP serrp sup sdrepp 0 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XSCREPN serrn sun sdrepn 0 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XSSHP ssump serrp ssp 0 sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
+XSSHN ssumn serrn ssn 0 sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
+XSSHIFTP sap ssp sshp sshp sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+XSSHIFTN san ssn sshn sshn sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+
 * gain and half of the 0.8 V differential full scale, as nodes the control
 * block can read
 VGAIN gain_node 0 {gain}
@@ -29,8 +63,8 @@ set pvdsat = ".msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
 
 * devices whose terminals carry the signal; the Sooch mains of tanlix_bias
 * sit below saturation by design and carry no signal
-set nmos = ( xcore.xinp1 xcore.xinp2 xcore.xrepp1 xcore.xrepp2 xcore.xcinp xcore.xcrepp xcore.xshp xcore.xinn1 xcore.xinn2 xcore.xrepn1 xcore.xrepn2 xcore.xcinn xcore.xcrepn xcore.xshn xbias.xtailp1 xbias.xtailn1 xbias.xctr1 xota.xtail1 xota.xin1 xota.xin2 xota.xskp1 xota.xskn1 xota.xtail2 )
-set pmos = ( xcore.xldp1 xcore.xldp2 xcore.xldcp1 xcore.xldcp2 xcore.xshiftp1 xcore.xldn1 xcore.xldn2 xcore.xldcn1 xcore.xldcn2 xcore.xshiftn1 xbias.xfdp1 xbias.xfdp2 xbias.xfdpc1 xbias.xfdpc2 xbias.xfdn1 xbias.xfdn2 xbias.xfdnc1 xbias.xfdnc2 xbias.xdsp1 xbias.xdsp2 xbias.xdspc1 xbias.xdspc2 xbias.xdsn1 xbias.xdsn2 xbias.xdsnc1 xbias.xdsnc2 xota.xld1 xota.xld2 xota.xcsp xota.xcsn )
+set nmos = ( xsinp xsrepp xscinp xscrepp xsshp xsinn xsrepn xscinn xscrepn xsshn xdut.xbias.xtailp1 xdut.xbias.xtailn1 xdut.xbias.xctr1 xdut.xota.xtail1 xdut.xota.xin1 xdut.xota.xin2 xdut.xota.xskp1 xdut.xota.xskn1 xdut.xota.xtail2 )
+set pmos = ( xdut.xloadp.xld1 xdut.xloadp.xld2 xdut.xloadp.xldc1 xdut.xloadp.xldc2 xsshiftp xdut.xloadn.xld1 xdut.xloadn.xld2 xdut.xloadn.xldc1 xdut.xloadn.xldc2 xsshiftn xdut.xbias.xfdp1 xdut.xbias.xfdp2 xdut.xbias.xfdpc1 xdut.xbias.xfdpc2 xdut.xbias.xfdn1 xdut.xbias.xfdn2 xdut.xbias.xfdnc1 xdut.xbias.xfdnc2 xdut.xbias.xdsp1 xdut.xbias.xdsp2 xdut.xbias.xdspc1 xdut.xbias.xdspc2 xdut.xbias.xdsn1 xdut.xbias.xdsn2 xdut.xbias.xdsnc1 xdut.xbias.xdsnc2 xdut.xota.xld1 xdut.xota.xld2 xdut.xota.xcsp xdut.xota.xcsn )
 
 op
 let x = v(gain_node)
@@ -77,7 +111,7 @@ foreach input 0 $full $minus_full
   op
   foreach device $nmos
     let margin = -1
-    let margin = abs(@m.xdut.$device$nvds) - abs(@m.xdut.$device$nvdsat)
+    let margin = abs(@m.$device$nvds) - abs(@m.$device$nvdsat)
     let least = $worst
     if margin < least
       set worst = "$&margin"
@@ -87,7 +121,7 @@ foreach input 0 $full $minus_full
   end
   foreach device $pmos
     let margin = -1
-    let margin = abs(@m.xdut.$device$pvds) - abs(@m.xdut.$device$pvdsat)
+    let margin = abs(@m.$device$pvds) - abs(@m.$device$pvdsat)
     let least = $worst
     if margin < least
       set worst = "$&margin"

@@ -23,13 +23,15 @@ CLOADN outn 0 2p
 * differential loop), vcmc/cmota (common mode), shp/rgp and shn/rgn (the
 * core's local loops), nref/nsense (the VCM reference), ocg/cgt (the OTA
 * tail booster). Every loop bench joins all pairs but the one it opens.
-XCORE inp inn sump sumn ap an up un cr vbpc shp shn rgp rgn vdda 0 tanlix_core
+XCORE inp inn sump sumn ap an up un cr shp shn rgp rgn loadp loadn errp errn 0 tanlix_core
+XLOADP loadp errp vbpc vdda 0 tanlix_core_load
+XLOADN loadn errn vbpc vdda 0 tanlix_core_load
 XBIAS iref vcm nref nsense ap an cr up un sump sumn vbpc iota icmfb vboost vdda 0 tanlix_bias
 XOTA otan otap outp outn cmota iota vboost ocg cgt vdda 0 tanlix_ota
 XCMFB outp outn senp senn vcm vcmc icmfb vdda 0 tanlix_cmfb
 XRL outp outn sump sumn senp senn sel0 sel1 sel2 sel3 vddd vdda 0 tanlix_rl_array
 
-* WIRE AND WELL LOADS, AS IN TANLIX
+* WIRE LOADS, AS IN TANLIX
 CWINP inp 0 30f
 CWINN inn 0 30f
 CWSUMP sump 0 40f
@@ -40,5 +42,3 @@ CWOUTP outp 0 60f
 CWOUTN outn 0 60f
 CWCR cr 0 20f
 CWVCMC vcmc 0 20f
-CWELLP shp 0 135f
-CWELLN shn 0 135f

@@ -1,13 +1,17 @@
 .subckt tanlix INP INN OUTP OUTN VCM IREF SEL0 SEL1 SEL2 SEL3 VDDA VDDD VSSA
 
-XCORE INP INN SUMP SUMN AP AN UP UN CR VBPC SHP SHN SHP SHN VDDA VSSA tanlix_core
+XCORE INP INN SUMP SUMN AP AN UP UN CR SHP SHN SHP SHN LOADP LOADN ERRP ERRN VSSA tanlix_core
+XLOADP LOADP ERRP VBPC VDDA VSSA tanlix_core_load
+XLOADN LOADN ERRN VBPC VDDA VSSA tanlix_core_load
 XBIAS IREF VCM NREF NREF AP AN CR UP UN SUMP SUMN VBPC IOTA ICMFB VBOOST VDDA VSSA tanlix_bias
 XOTA SENN SENP OUTP OUTN VCMC IOTA VBOOST OCG OCG VDDA VSSA tanlix_ota
 XCMFB OUTP OUTN SENP SENN VCM VCMC ICMFB VDDA VSSA tanlix_cmfb
 XRL OUTP OUTN SUMP SUMN SENP SENN SEL0 SEL1 SEL2 SEL3 VDDD VDDA VSSA tanlix_rl_array
 
 * WIRE LOADS
-* estimates for a 300 um by 200 um floorplan, 0.1 fF/um on metal 2 and 3
+* wiring between the blocks, estimated for a 300 um by 200 um floorplan at
+* 0.1 fF/um on metal 2 and 3. The core's own wiring and wells come from its
+* extraction.
 CWINP INP VSSA 30f
 CWINN INN VSSA 30f
 CWSUMP SUMP VSSA 40f
@@ -18,12 +22,5 @@ CWOUTP OUTP VSSA 60f
 CWOUTN OUTN VSSA 60f
 CWCR CR VSSA 20f
 CWVCMC VCMC VSSA 20f
-
-* WELL LOADS
-* shifter n-wells to substrate at 120 aF/um2. Each 100/1 shifter is taken as
-* four 25 um fingers in its own well with a tap ring, about 10 um by 28 um,
-* so 1120 um2 a side.
-CWELLP SHP VSSA 135f
-CWELLN SHN VSSA 135f
 
 .ends tanlix

@@ -3,7 +3,10 @@
 * device moves SP until the replica carries the input device's current.
 * XSHP is the only path from SUMP into the side, so SUMP carries exactly the
 * current of R. The level shifter drains into AP, so its Vsd carries no signal.
-.subckt tanlix_core INP INN SUMP SUMN AP AN UP UN CR VBPC SHP SHN RGP RGN VDDA VSSA
+* This cell holds the matched devices, drawn about one common centre in
+* layout/core.py. Each side's mirror load and compensation are in
+* tanlix_core_load.
+.subckt tanlix_core INP INN SUMP SUMN AP AN UP UN CR SHP SHN RGP RGN LOADP LOADN ERRP ERRN VSSA
 
 * SIDE P
 * input and replica devices share AP, so the body effect cancels
@@ -17,27 +20,6 @@ XREPP2 DREPP RGP AP VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=2
 XCINP LOADP UP DINP VSSA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XCREPP ERRP UP DREPP VSSA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
-* cascoded mirror load, long L for matching
-* 100 wide keeps Vsat near 0.3 V, so the cascode on ERRP stays saturated
-* at the ss_hot gain-2 peaks
-XLDP1 LDAP LOADP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
-XLDCP1 LOADP VBPC LDAP VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
-XLDP2 LDBP LOADP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
-XLDCP2 ERRP VBPC LDBP VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
-
-* dominant pole and zero of the local loop
-* The zero, near 55 MHz at tt, gives back the phase that the mirror pole takes
-* at crossover. Six units in parallel keep the loop gain above the zero below
-* -8 dB, so the loop does not cross 0 dB again there. A larger capacitor
-* instead costs 8 dB of THD at gain 2.
-XCOMPP NULLP VSSA sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XNULLP1 ERRP NULLP VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XNULLP2 ERRP NULLP VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XNULLP3 ERRP NULLP VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XNULLP4 ERRP NULLP VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XNULLP5 ERRP NULLP VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XNULLP6 ERRP NULLP VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-
 * shunt device
 * the only path from SUMP into the side, so SUMP carries the current of R
 * 100/0.5 holds ERRP near 2.0 V at 80 uA on the gain-2 peaks
@@ -50,7 +32,10 @@ XSHIFTP1 AP SP SHP SHP sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200
 XSHIFTP2 AP SP SHP SHP sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 XSHIFTP3 AP SP SHP SHP sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 XSHIFTP4 AP SP SHP SHP sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
-XFEEDP UP SHP VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+
+* shifter feed, one unit in two pieces
+XFEEDP1 UP FEEDP VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XFEEDP2 FEEDP SHP VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
 
 * SIDE N
 XINN1 DINN INN AN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
@@ -61,30 +46,23 @@ XREPN2 DREPN RGN AN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=2
 XCINN LOADN UN DINN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XCREPN ERRN UN DREPN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
-XLDN1 LDAN LOADN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
-XLDCN1 LOADN VBPC LDAN VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
-XLDN2 LDBN LOADN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
-XLDCN2 ERRN VBPC LDBN VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
-
-XCOMPN NULLN VSSA sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XNULLN1 ERRN NULLN VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XNULLN2 ERRN NULLN VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XNULLN3 ERRN NULLN VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XNULLN4 ERRN NULLN VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XNULLN5 ERRN NULLN VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XNULLN6 ERRN NULLN VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-
 XSHN SUMN ERRN SN VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
 
 XSHIFTN1 AN SN SHN SHN sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 XSHIFTN2 AN SN SHN SHN sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 XSHIFTN3 AN SN SHN SHN sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 XSHIFTN4 AN SN SHN SHN sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
-XFEEDN UN SHN VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+
+XFEEDN1 UN FEEDN VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XFEEDN2 FEEDN SHN VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
 
 * GAIN RESISTOR
-* two units of the feedback string, centre tap to the common-mode sink
-XRP SP CR VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XRN CR SN VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+* Two half-length pieces a side, the same piece as the feedback string, so
+* RL/R is a ratio of piece counts with the heads included. Centre tap to the
+* common-mode sink.
+XRP1 SP RMIDP VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRP2 RMIDP CR VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRN1 CR RMIDN VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRN2 RMIDN SN VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
 
 .ends tanlix_core

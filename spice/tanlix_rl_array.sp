@@ -16,23 +16,41 @@ Xwell_up WELL ON VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 
 
 * ONE SIDE OF THE FEEDBACK STRING
 .subckt tanlix_rl_side OUT SUM SEN ON2 ONB2 ON4 ONB4 ON8 ONB8 ON16 ONB16 VDDA VSSA
-* 16 units of about 6k, taps after 2, 4, 8 and 16 units
-XR1 OUT R1 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3 ; same unit as the input resistor
-XR2 R1 TAP2 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XR3 TAP2 R3 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XR4 R3 TAP4 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XR5 TAP4 R5 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XR6 R5 R6 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XR7 R6 R7 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XR8 R7 TAP8 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XR9 TAP8 R9 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XR10 R9 R10 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XR11 R10 R11 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XR12 R11 R12 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XR13 R12 R13 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XR14 R13 R14 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XR15 R14 R15 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XR16 R15 TAP16 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+* 32 half-length pieces of about 3k, taps after 4, 8, 16 and 32 pieces.
+* The piece is the one drawn for R in tanlix_core, so RL/R stays a ratio of
+* piece counts with each piece's head resistance included.
+XR1 OUT R1 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR2 R1 R2 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR3 R2 R3 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR4 R3 TAP2 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR5 TAP2 R5 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR6 R5 R6 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR7 R6 R7 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR8 R7 TAP4 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR9 TAP4 R9 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR10 R9 R10 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR11 R10 R11 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR12 R11 R12 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR13 R12 R13 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR14 R13 R14 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR15 R14 R15 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR16 R15 TAP8 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR17 TAP8 R17 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR18 R17 R18 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR19 R18 R19 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR20 R19 R20 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR21 R20 R21 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR22 R21 R22 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR23 R22 R23 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR24 R23 R24 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR25 R24 R25 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR26 R25 R26 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR27 R26 R27 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR28 R27 R28 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR29 R28 R29 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR30 R29 R30 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR31 R30 R31 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR32 R31 TAP16 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
 
 * tap switches
 XS2 TAP2 SUM SEN ON2 ONB2 VDDA tanlix_rl_switch
@@ -43,7 +61,7 @@ XS16 TAP16 SUM SEN ON16 ONB16 VDDA tanlix_rl_switch
 * feedback capacitors
 * Cf times the tap resistance is the same at every tap. All four stay
 * connected, so at gain 16 they add up along the string and the closed-loop
-* pole sits near 1/(2 pi 96k 0.38 pF). These values give at least 2.6 MHz
+* pole sits near 1/(2 pi 98k 0.38 pF). These values give at least 2.6 MHz
 * at every gain at ss_hot
 * and 80 deg of loop phase margin (ac and dm_loop benches).
 XCF2 OUT TAP2 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 ; 1.49 pF

@@ -165,13 +165,13 @@ class Dc(DeckCase):
         log, figures = self.run_deck(2, 0.035, 0.060)
         self.assertClean(log)
         self.assertAlmostEqual(self.figure(figures, "sat_margin_mv"), 35.0, delta=0.01)
-        self.assertEqual(self.least_device(log), ("xota.xin1", -0.4))
+        self.assertEqual(self.least_device(log), ("xdut.xota.xin1", -0.4))
 
     def test_least_margin_in_pmos_list(self):
         log, figures = self.run_deck(2, 0.060, 0.045)
         self.assertClean(log)
         self.assertAlmostEqual(self.figure(figures, "sat_margin_mv"), 45.0, delta=0.01)
-        self.assertEqual(self.least_device(log), ("xbias.xfdn2", 0.4))
+        self.assertEqual(self.least_device(log), ("xdut.xbias.xfdn2", 0.4))
 
     # an unreadable device must not leave the other devices' least margin
     def test_missing_device_prints_no_passing_margin(self):

@@ -38,7 +38,7 @@ def own_subcircuits():
 class Circuits(unittest.TestCase):
     def test_circuits_exist(self):
         names = {os.path.basename(path) for path in CIRCUITS}
-        for cell in ("tanlix.sp", "tanlix_core.sp", "tanlix_bias.sp", "tanlix_ota.sp",
+        for cell in ("tanlix.sp", "tanlix_core.sp", "tanlix_core_load.sp", "tanlix_bias.sp", "tanlix_ota.sp",
                      "tanlix_cmfb.sp", "tanlix_rl_array.sp"):
             self.assertIn(cell, names)
 

@@ -36,6 +36,8 @@ XDUT inp inn vdda tanlix
 
 .subckt tanlix inp inn vdda
 XCORE inp inn vdda tanlix_core
+XLOADP vdda tanlix_core_load
+XLOADN vdda tanlix_core_load
 XBIAS inp inn vdda tanlix_bias
 XOTA inp inn vdda tanlix_ota
 * nodes printed at zero input
@@ -47,38 +49,37 @@ VSUMP sump 0 1.66
 VCR cr 0 0.3
 .ends
 
+* SHADOWS OF THE DRAWN CORE'S DEVICES
+VNG ng 0 1.2
+VPG pg 0 2.1
+XSINP ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
+XSREPP ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
+XSCINP ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
+XSCREPP ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
+XSSHP ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
+XSINN ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
+XSREPN ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
+XSCINN ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
+XSCREPN ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
+XSSHN ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
+XSSHIFTP pg pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5
+XSSHIFTN pg pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5
+
 * CORE
 * sp - sn is 0.75 times the input
 .subckt tanlix_core inp inn vdda
-VNG ng 0 1.2
-VPG pg 0 2.1
 VMID mid 0 1.65
 ESP sp mid inp inn 0.375
 ESN sn mid inp inn -0.375
-XINP1 ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
-XINP2 ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
-XREPP1 ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
-XREPP2 ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
-XCINP ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
-XCREPP ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
-XSHP ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
-XINN1 ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
-XINN2 ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
-XREPN1 ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
-XREPN2 ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
-XCINN ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
-XCREPN ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
-XSHN ng ng 0 0 sky130_fd_pr__nfet_g5v0d10v5
-XLDP1 pg pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5
-XLDP2 pg pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5
-XLDCP1 pg pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5
-XLDCP2 pg pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5
-XSHIFTP1 pg pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5
-XLDN1 pg pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5
-XLDN2 pg pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5
-XLDCN1 pg pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5
-XLDCN2 pg pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5
-XSHIFTN1 pg pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5
+.ends
+
+* MIRROR LOADS
+.subckt tanlix_core_load vdda
+VPG pg 0 2.1
+XLD1 pg pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5
+XLD2 pg pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5
+XLDC1 pg pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5
+XLDC2 pg pg vdda vdda sky130_fd_pr__pfet_g5v0d10v5
 .ends
 
 * BIAS
