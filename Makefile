@@ -1,8 +1,10 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+PLOT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tran test unit signoff pending crossings clean
+.PHONY: all tran test unit layout signoff pending crossings series gradient plots clean
 
 all: tran
 
@@ -10,14 +12,21 @@ all: tran
 tran:
 	$(SIGNOFF) sim signoff/tanlix.toml tran --corner tt
 
-test: unit signoff pending
+test: unit layout signoff pending
+
+# LAYOUT
+# the core's GDS stays in build/ and is never committed
+layout: build/layout/tanlix_core.gds
+
+build/layout/tanlix_core.gds: layout/core.py
+	$(LAYOUT_PYTHON) layout/core.py $@
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
 # Every configuration runs whole, and a failing one fails the target after
 # the rest have run.
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
@@ -32,6 +41,19 @@ crossings:
 	$(SIGNOFF) sim runs/crossings.toml dc core_loop bias_loop dm_loop cm_loop switch --corner $(CROSSINGS) --samples 0
 	$(SIGNOFF) sim runs/crossings.toml startup --corner ff_cold_vddd_low
 	$(SIGNOFF) sim runs/crossings.toml latch_sweep --corner ff_cold --at gain=2,16
+
+# wiring in series with R, from the core's resistance extraction
+series: layout
+	$(SIGNOFF) extract runs/core_rc.toml tanlix_core
+	$(PYTHON) runs/series_resistance.py
+
+# offset from a linear gradient across the drawn placement
+gradient:
+	$(LAYOUT_PYTHON) runs/gradient.py
+
+# the drawn core for the documents (needs klayout.lay)
+plots: layout
+	$(PLOT_PYTHON) layout/plot.py build/layout/tanlix_core.gds doc/core_layout.png
 
 pending:
 	@echo "== signoff/pending"

@@ -170,10 +170,18 @@ def port(cell, layer, box, name):
     cell.shapes(layout.layer(*text_layer)).insert(db.DText(name, db.DTrans(box.center().x, box.center().y)))
 
 
-def place(parent, unit, x, y, mirror_x=False):
+def name_net(cell, layer, box, name):
+    """Text alone, so that an inner net keeps its schematic name in extraction."""
+    text_layer, _ = LABELS[layer]
+    cell.shapes(cell.layout().layer(*text_layer)).insert(db.DText(name, db.DTrans(box.center().x, box.center().y)))
+
+
+def place(parent, unit, x, y, mirror_x=False, flip_y=False):
     """Instance unit with its abutment box's lower left at (x, y); returns its terminals moved there."""
     if mirror_x:
         trans = db.DCplxTrans(1, 0, False, x + unit.box.right, y - unit.box.bottom) * db.DCplxTrans(db.DTrans.M90)
+    elif flip_y:
+        trans = db.DCplxTrans(1, 0, False, x - unit.box.left, y + unit.box.top) * db.DCplxTrans(db.DTrans.M0)
     else:
         trans = db.DCplxTrans(1, 0, False, x - unit.box.left, y - unit.box.bottom)
     parent.insert(db.DCellInstArray(unit.cell.cell_index(), trans))
@@ -381,113 +389,369 @@ def fmt(value):
     return f"{value:g}".replace(".", "p")
 
 
-# TEST CELL
-def label_terminals(parent, pins, prefix, skip=()):
-    names = {}
-    for terminal, shapes in pins.items():
-        if terminal in skip:
-            continue
-        layer, box = shapes[0]
-        name = prefix + terminal if prefix else terminal
-        port(parent, layer, box, name)
-        names[terminal] = name
-    return names
+# CORE FLOORPLAN
+# Rows from bottom to top. Every row is symmetric about the cell's centre
+# line, and the two quad rows and the two shifter rows mirror each other, so
+# the P and N groups of each kind of device share one centroid.
+PIECES = ["FP", "FN", "GP", "GN", "GN", "GP", "FN", "FP"]   # F feed, G gain resistor R
+SHIFT_LOW = ["LSN", "LSP", "LSP", "LSN", "LSN", "LSP", "LSP", "LSN"]
+SHIFT_HIGH = ["LSP", "LSN", "LSN", "LSP", "LSP", "LSN", "LSN", "LSP"]
+QUAD_LOW = ["IP", "RP", "RN", "IN", "IN", "RN", "RP", "IP"]
+QUAD_HIGH = ["IN", "RN", "RP", "IP", "IP", "RP", "RN", "IN"]
+UPPER = ["CIP", "CRP", "CRN", "CIN", "SHP", "SHN", "SHN", "SHP", "CIN", "CRN", "CRP", "CIP"]
+
+# drain, gate and source tracks of each group
+MOS = {
+    "IP": ("DINP", "INP", "AP"), "RP": ("DREPP", "RGP", "AP"),
+    "IN": ("DINN", "INN", "AN"), "RN": ("DREPN", "RGN", "AN"),
+    "CIP": ("LOADP", "UP", "DINP"), "CRP": ("ERRP", "UP", "DREPP"),
+    "CIN": ("LOADN", "UN", "DINN"), "CRN": ("ERRN", "UN", "DREPN"),
+    "SHP": ("SUMP", "ERRP", "SP.force"), "SHN": ("SUMN", "ERRN", "SN.force"),
+    "LSP": ("AP", "SP.sense", "SHP"), "LSN": ("AN", "SN.sense", "SHN"),
+}
+# top and bottom head tracks of each piece, first and second of its group
+HEADS = {
+    "FP": [("UP", "FEEDP"), ("SHP", "FEEDP")],
+    "GP": [("SP.head", "RMIDP"), ("CR", "RMIDP")],
+    "GN": [("SN.head", "RMIDN"), ("CR", "RMIDN")],
+    "FN": [("UN", "FEEDN"), ("SHN", "FEEDN")],
+}
+# Links in series with R join the heads directly, so that no via stack or
+# track adds to the voltage across R.
+LINKS = {"CR": "met1", "RMIDN": "met1", "RMIDP": "met2"}
+PORTS = ["INP", "INN", "SUMP", "SUMN", "AP", "AN", "UP", "UN", "CR", "SHP", "SHN",
+         "RGP", "RGN", "LOADP", "LOADN", "ERRP", "ERRN", "VSSA"]
+INNER = ["DINP", "DREPP", "DINN", "DREPN", "SP", "SN", "FEEDP", "FEEDN", "RMIDP", "RMIDN"]
+
+# channels bottom to top: (track, width); nets reached from below come first
+SERIES = 2.0               # tracks in series with R
+TRACK = 0.5
+CHANNELS = {
+    "pieces_low": [("VSSA", TRACK), ("FEEDP", TRACK), ("FEEDN", TRACK)],
+    "pieces_high": [("UP", TRACK), ("UN", TRACK), ("SHP", TRACK), ("SHN", TRACK), ("SP.force", 1.0),
+                    ("SN.force", 1.0), ("CR", TRACK), ("SP.sense", TRACK), ("SN.sense", TRACK),
+                    ("AP", TRACK), ("AN", TRACK)],
+    "shifters": [("SHP", TRACK), ("SHN", TRACK), ("VSSA", TRACK)],
+    "quad_low": [("SP.sense", TRACK), ("SN.sense", TRACK), ("AP", TRACK), ("AN", TRACK), ("DINP", TRACK),
+                 ("DREPP", TRACK), ("DINN", TRACK), ("DREPN", TRACK)],
+    "gates": [("INP", TRACK), ("RGP", TRACK), ("INN", TRACK), ("RGN", TRACK)],
+    "quad_high": [("AP", TRACK), ("AN", TRACK), ("DINP", TRACK), ("DREPP", TRACK), ("DINN", TRACK),
+                  ("DREPN", TRACK), ("SP.force", 1.0), ("SN.force", 1.0), ("LOADP", TRACK), ("ERRP", TRACK),
+                  ("LOADN", TRACK), ("ERRN", TRACK), ("SUMP", TRACK), ("SUMN", TRACK)],
+    "upper": [("UP", TRACK), ("UN", TRACK), ("ERRP", TRACK), ("ERRN", TRACK)],
+}
+TRUNKS = ["VSSA", "SHP", "SHN", "UP", "UN", "SP.force", "SN.force", "SP.sense", "SN.sense", "AP", "AN",
+          "DINP", "DREPP", "DINN", "DREPN", "ERRP", "ERRN"]
+
+TRACK_GAP = 0.4
+CHANNEL_MARGIN = 0.6
+STUB = 0.4
+DRAIN_STUB = 0.37         # the narrowest met3 pad that holds a via2 at its enclosure
+STUB_INSET = 0.2
+TRUNK = 0.6
+TRUNK_PITCH = 1.2
+METAL_SPACE = {"met2": 0.14, "met3": 0.3}
 
 
-def test_cell(layout):
-    top = layout.create_cell("tanlix_core_test")
-    netlist = []
-    gap = 2.0
-    x = 0.0
+def net_of(track):
+    return track.split(".")[0]
 
-    # nfets in one row at their own pitch
-    nfet_a = nfet_unit(layout, 25, 1)
-    nfet_b = nfet_unit(layout, 12.5, 0.5)
-    nfet_d = nfet_dummy(layout, 25, 1, "NDUM")
-    row_y = 3.0
-    for unit, prefix in ((nfet_a, "N1"), (nfet_b, "N2")):
-        pins = place(top, unit, x, row_y)
-        label_terminals(top, pins, prefix, skip="G")
-        gate = pins["G"][0][1]
-        stack = via_stack(top, dbox(gate.left, gate.bottom, gate.left + 1.0, gate.top), "met1", "met3")
-        port(top, "met3", stack, prefix + "G")
-        w, l = (25, 1) if unit is nfet_a else (12.5, 0.5)
-        netlist.append(mos_line(f"X{prefix}", f"{prefix}D", f"{prefix}G", f"{prefix}S", "VSSA", "nfet", w, l))
+
+class Wiring:
+    """Channels of metal 2 tracks, metal 3 stubs down to the device terminals and metal 3 trunks at the side."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.tracks = {}     # (channel, track) -> (bottom, top)
+        self.spans = {}      # (channel, track) -> [left, right]
+        self.landings = {}   # (channel, track) -> [(left, right)] where metal 3 comes down
+        self.shapes = []     # (layer, box, net) drawn here, for the spacing check
+
+    def add(self, layer, box, net):
+        draw(self.cell, layer, box)
+        self.shapes.append((layer, box, net))
+
+    def stack(self, box, bottom, net):
+        via_stack(self.cell, box, bottom, "met3")
+        for layer in STACK[STACK.index(bottom):STACK.index("met3") + 1]:
+            self.shapes.append((layer, box, net))
+
+    def channel(self, name, bottom):
+        y = bottom + CHANNEL_MARGIN
+        for track, width in CHANNELS[name]:
+            self.tracks[name, track] = (y, y + width)
+            y += width + TRACK_GAP
+        return y - TRACK_GAP + CHANNEL_MARGIN
+
+    def stub(self, name, track, layer, pin, x, width=STUB):
+        """Metal 3 from a terminal at x to its track, with the via stacks at both ends."""
+        bottom, top = self.tracks[name, track]
+        net = net_of(track)
+        if pin.height() > 2 * width + 0.2:
+            end = pin.top - width if bottom > pin.center().y else pin.bottom
+            pad = dbox(x - width / 2, end, x + width / 2, end + width)
+        else:
+            pad = dbox(x - width / 2, pin.bottom, x + width / 2, pin.top)
+        self.stack(pad, layer, net)
+        self.add("met3", dbox(x - width / 2, min(pad.bottom, bottom), x + width / 2, max(pad.top, top)), net)
+        self.land(name, track, x - width / 2, x + width / 2)
+        span = self.spans.setdefault((name, track), [x - width / 2, x + width / 2])
+        span[0], span[1] = min(span[0], x - width / 2), max(span[1], x + width / 2)
+
+    def clear_x(self, name, track, pin, preferred, width=STUB):
+        """The x nearest to preferred along a bar where a stub keeps clear of other nets' metal 3."""
+        bottom, top = self.tracks[name, track]
+        low, high = min(pin.bottom, bottom), max(pin.top, top)
+        others = [box for layer, box, net in self.shapes if layer == "met3" and net != net_of(track)]
+        candidates = [pin.left + width / 2 + 0.05 * i for i in range(int((pin.width() - width) / 0.05) + 1)]
+        for x in sorted(candidates, key=lambda x: abs(x - preferred)):
+            stub = dbox(x - width / 2, low, x + width / 2, high).enlarged(METAL_SPACE["met3"] - 0.001, METAL_SPACE["met3"] - 0.001)
+            if not any(stub.overlaps(box) for box in others):
+                return x
+        raise ValueError(f"no room for a stub to {track} on {pin}")
+
+    def land(self, name, track, left, right):
+        self.landings.setdefault((name, track), []).append((left, right))
+
+    def trunk(self, track, x, reach=()):
+        """Metal 3 up the side, joining the track of that name in every channel."""
+        rows = [(name, self.tracks[name, track]) for name, key in self.tracks if key == track]
+        low = min([bottom for _, (bottom, _) in rows] + list(reach))
+        high = max([top for _, (_, top) in rows] + list(reach))
+        self.add("met3", dbox(x - TRUNK / 2, low, x + TRUNK / 2, high), net_of(track))
+        for name, (bottom, top) in rows:
+            self.land(name, track, x - TRUNK / 2, x + TRUNK / 2)
+            self.reach(name, track, x + TRUNK / 2)
+        return dbox(x - TRUNK / 2, low, x + TRUNK / 2, high)
+
+    def reach(self, name, track, x):
+        span = self.spans.setdefault((name, track), [x, x])
+        span[0], span[1] = min(span[0], x), max(span[1], x)
+
+    def draw_tracks(self):
+        for (name, track), (left, right) in self.spans.items():
+            bottom, top = self.tracks[name, track]
+            self.add("met2", dbox(left, bottom, right, top), net_of(track))
+
+        # one via stack for landings that overlap or nearly touch, so that cuts never crowd
+        for (name, track), landings in self.landings.items():
+            bottom, top = self.tracks[name, track]
+            merged = []
+            for left, right in sorted(landings):
+                if merged and left < merged[-1][1] + 0.5:
+                    merged[-1][1] = max(merged[-1][1], right)
+                else:
+                    merged.append([left, right])
+            for left, right in merged:
+                self.stack(dbox(left, bottom, right, top), "met2", net_of(track))
+
+    def check(self):
+        """Shapes of different nets drawn here must keep their layer's spacing."""
+        faults = []
+        for layer, space in METAL_SPACE.items():
+            shapes = [(box, net) for shape_layer, box, net in self.shapes if shape_layer == layer]
+            for i, (box, net) in enumerate(shapes):
+                grown = box.enlarged(space - 0.001, space - 0.001)
+                for other, other_net in shapes[i + 1:]:
+                    if other_net != net and grown.overlaps(other):
+                        faults.append(f"{layer}: {net} at {box} is too near {other_net} at {other}")
+        if faults:
+            raise ValueError("\n".join(faults))
+
+
+def place_row(cell, units, pattern, y, flip_y=False):
+    """Units left to right about x = 0; returns (group, pins, box) of each, dummies as group None."""
+    x = -sum(unit.width() for unit in units) / 2
+    placed = []
+    groups = [None] + list(pattern) + [None]
+    for unit, group in zip(units, groups):
+        pins = place(cell, unit, x, y, flip_y=flip_y)
+        placed.append((group, pins, dbox(x, y, x + unit.width(), y + unit.height())))
         x += unit.width()
-    pins = place(top, nfet_d, x, row_y)
-    label_terminals(top, pins, "")
-    netlist.append(mos_line("XND", "NDUM", "NDUM", "NDUM", "VSSA", "nfet", 25, 1))
-    x += nfet_d.width()
-
-    # substrate taps along both sides of the row
-    tap = substrate_tap(layout, x)
-    pins = place(top, tap, 0, row_y - tap.height())
-    label_terminals(top, pins, "")
-    place(top, tap, 0, row_y + max(nfet_a.height(), nfet_b.height(), nfet_d.height()))
-
-    # pfets in their own wells, boxes abutting
-    x += gap
-    pfet = pfet_unit(layout, 25, 1)
-    pfet_d = pfet_dummy(layout, 25, 1, "PDUM")
-    for prefix in ("P1", "P2"):
-        pins = place(top, pfet, x, 0)
-        label_terminals(top, pins, prefix)
-        netlist.append(mos_line(f"X{prefix}", f"{prefix}D", f"{prefix}G", f"{prefix}S", f"{prefix}B", "pfet", 25, 1))
-        x += pfet.width()
-    pins = place(top, pfet_d, x, 0)
-    label_terminals(top, pins, "")
-    netlist.append(mos_line("XPD", "PDUM", "PDUM", "PDUM", "PDUM", "pfet", 25, 1))
-    x += pfet_d.width() + gap
-
-    # resistor pieces at pitch
-    res = res_unit(layout, 25.65)
-    res_d = res_dummy(layout, 25.65, "RDUM")
-    for prefix in ("R1", "R2"):
-        pins = place(top, res, x, 0)
-        label_terminals(top, pins, prefix)
-        netlist.append(f"X{prefix} {prefix}A {prefix}B VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65")
-        x += res.width()
-    pins = place(top, res_d, x, 0)
-    label_terminals(top, pins, "")
-    netlist.append("XRD RDUM RDUM VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65")
-    return top, netlist
+    return placed
 
 
-def mos_line(name, drain, gate, source, body, kind, w, l):
-    # Two fingers: the shared drain counts once, each outer source once.
-    area = SD_COLUMN * w
-    perimeter = 2 * (SD_COLUMN + w)
-    return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{kind}_g5v0d10v5 "
-            f"w={fmt_value(2 * w)} l={fmt_value(l)} ad={fmt_value(area)} as={fmt_value(2 * area)} "
-            f"pd={fmt_value(perimeter)} ps={fmt_value(2 * perimeter)}")
+def draw_core(layout):
+    """Draws tanlix_core; returns the cell and each unit's group and centre, row by row."""
+    cell = layout.create_cell("tanlix_core")
+    wiring = Wiring(cell)
 
+    nfet_quad = nfet_unit(layout, 25, 1)
+    nfet_cascode = nfet_unit(layout, 12.5, 0.5)
+    nfet_shunt = nfet_unit(layout, 25, 0.5)
+    pfet_shift = pfet_unit(layout, 25, 1)
+    piece = res_unit(layout, 25.65)
+    dummies = {
+        "quad": nfet_dummy(layout, 25, 1, "VSSA"),
+        "upper": nfet_dummy(layout, 25, 0.5, "VSSA"),
+        "shift": pfet_dummy(layout, 25, 1, "VSSA"),
+        "piece": res_dummy(layout, 25.65, "VSSA"),
+    }
+    upper_unit = {group: nfet_cascode if group.startswith("C") else nfet_shunt for group in UPPER}
 
-def fmt_value(value):
-    return f"{value:.6g}"
+    # ROWS
+    y = 0.0
+    y = wiring.channel("pieces_low", y)
+    pieces = place_row(cell, [dummies["piece"]] + [piece] * len(PIECES) + [dummies["piece"]], PIECES, y)
+    y += piece.height()
+    y = wiring.channel("pieces_high", y)
+    shift_low = place_row(cell, [dummies["shift"]] + [pfet_shift] * 8 + [dummies["shift"]], SHIFT_LOW, y, flip_y=True)
+    y += pfet_shift.height()
+    y = wiring.channel("shifters", y)
+    shift_high = place_row(cell, [dummies["shift"]] + [pfet_shift] * 8 + [dummies["shift"]], SHIFT_HIGH, y)
+    y += pfet_shift.height()
+    y = wiring.channel("quad_low", y)
+    taps = []
 
+    def tap_row(width, y):
+        tap = substrate_tap(layout, width)
+        taps.append(place(cell, tap, -width / 2, y)["VSSA"][0][1])
+        return y + tap.height()
 
-def write_spice(path, cell_name, netlist):
-    nets = []
-    for line in netlist:
-        for token in line.split()[1:]:
-            if "=" in token or token.startswith("sky130"):
-                break
-            if token not in nets:
-                nets.append(token)
-    with open(path, "w") as handle:
-        handle.write(f".subckt {cell_name} {' '.join(nets)}\n")
-        handle.write("\n".join(netlist) + "\n")
-        handle.write(f".ends {cell_name}\n")
+    quad_units = [dummies["quad"]] + [nfet_quad] * 8 + [dummies["quad"]]
+    quad_width = sum(unit.width() for unit in quad_units)
+    y = tap_row(quad_width, y)
+    quad_low = place_row(cell, quad_units, QUAD_LOW, y)
+    y = tap_row(quad_width, y + nfet_quad.height())
+    y = wiring.channel("gates", y)
+    y = tap_row(quad_width, y)
+    quad_high = place_row(cell, quad_units, QUAD_HIGH, y, flip_y=True)
+    y = tap_row(quad_width, y + nfet_quad.height())
+    y = wiring.channel("quad_high", y)
+    upper_units = [dummies["upper"]] + [upper_unit[group] for group in UPPER] + [dummies["upper"]]
+    upper_width = sum(unit.width() for unit in upper_units)
+    y = tap_row(upper_width, y)
+    upper = place_row(cell, upper_units, UPPER, y)
+    y = tap_row(upper_width, y + nfet_shunt.height())
+    wiring.channel("upper", y)
+
+    # STUBS
+    def left(pin):
+        return pin.left + STUB_INSET
+
+    def right(pin):
+        return pin.right - STUB_INSET
+
+    def mos_row(placed, low_channel, high_channel, flipped, gate_side, source_side):
+        source_channel, gate_channel = (high_channel, low_channel) if flipped else (low_channel, high_channel)
+        for group, pins, box in placed:
+            if group is None:
+                continue
+            drain, gate, source = MOS[group]
+            drain_pin = next(b for layer, b in pins["D"] if layer == "met2")
+            drain_channel = source_channel if drain in dict(CHANNELS[source_channel]) else gate_channel
+            wiring.stub(drain_channel, drain, "met2", drain_pin, drain_pin.center().x, DRAIN_STUB)
+            gate_pin, source_pin = pins["G"][0][1], pins["S"][0][1]
+            x = wiring.clear_x(gate_channel, gate, gate_pin, gate_side(gate_pin))
+            wiring.stub(gate_channel, gate, "met1", gate_pin, x)
+            x = wiring.clear_x(source_channel, source, source_pin, source_side(source_pin))
+            wiring.stub(source_channel, source, "met1", source_pin, x)
+            if "B" in pins:
+                body = pins["B"][0][1]
+                wiring.add("met1", dbox(body.left, min(body.top, source_pin.top), body.right,
+                                        max(body.bottom, source_pin.bottom)), net_of(source))
+
+    mos_row(shift_low, "pieces_high", "shifters", True, right, left)
+    mos_row(shift_high, "shifters", "quad_low", False, right, right)
+    mos_row(quad_low, "quad_low", "gates", False, right, right)
+    mos_row(quad_high, "gates", "quad_high", True, left, left)
+    mos_row(upper, "quad_high", "upper", False, left, right)
+
+    seen = {}
+    heads = {}
+    for group, pins, box in pieces:
+        if group is None:
+            continue
+        high, low = HEADS[group][seen.get(group, 0)]
+        seen[group] = seen.get(group, 0) + 1
+        for track, pin, channel in ((low, pins["A"][0][1], "pieces_low"), (high, pins["B"][0][1], "pieces_high")):
+            if track in LINKS:
+                heads.setdefault(track, []).append(pin)
+            elif track.endswith(".head"):
+                # Kelvin: the shifters' gates and the shunt's current reach the head by their own stubs
+                net = net_of(track)
+                outer, inner = (left(pin), right(pin) - 0.7) if net == "SP" else (right(pin), left(pin) + 0.7)
+                wiring.stub(channel, net + ".sense", "met1", pin, outer)
+                wiring.stub(channel, net + ".force", "met1", pin, inner, 1.0)
+            else:
+                wiring.stub(channel, track, "met1", pin, pin.center().x)
+
+    links = {}
+    for net, layer in LINKS.items():
+        low = min(heads[net], key=lambda pin: pin.left)
+        high = max(heads[net], key=lambda pin: pin.right)
+        links[net] = dbox(low.left, low.bottom, high.right, low.top)
+        if layer == "met1":
+            wiring.add("met1", links[net], net)
+        else:
+            for pin in heads[net]:
+                via_stack(cell, pin, "met1", layer)
+            wiring.add(layer, links[net], net)
+    centre = links["CR"].center().x
+    wiring.stub("pieces_high", "CR", "met1", links["CR"], wiring.clear_x("pieces_high", "CR", links["CR"], centre), 1.0)
+
+    # dummies to VSSA
+    for placed, name in ((pieces, "pieces_low"), (shift_low, "shifters"), (shift_high, "shifters")):
+        for group, pins, box in (placed[0], placed[-1]):
+            pin = pins["VSSA"][0][1]
+            wiring.stub(name, "VSSA", "met1", pin, pin.center().x)
+
+    # TRUNKS
+    half_width = max(box.right for row in (pieces, shift_low, shift_high, quad_low, upper) for _, _, box in row)
+    trunk_x = {track: half_width + 1.5 + TRUNK_PITCH * i for i, track in enumerate(TRUNKS)}
+    edge = max(trunk_x.values()) + TRUNK / 2 + 1.0
+    trunks = {track: wiring.trunk(track, x, [tap.center().y for tap in taps] if track == "VSSA" else ())
+              for track, x in trunk_x.items()}
+
+    # taps and nfet dummies to VSSA
+    x = trunk_x["VSSA"]
+    for metal in taps:
+        centre = metal.center().y
+        wiring.add("met1", dbox(metal.right - 0.5, centre - 0.25, x + TRUNK / 2, centre + 0.25), "VSSA")
+        wiring.stack(dbox(x - TRUNK / 2, centre - 0.25, x + TRUNK / 2, centre + 0.25), "met1", "VSSA")
+    for placed in (quad_low, quad_high, upper):
+        for group, pins, box in (placed[0], placed[-1]):
+            source = pins["VSSA"][0][1]
+            metal = min(taps, key=lambda tap: abs(tap.center().y - source.center().y))
+            wiring.add("met1", dbox(source.left, min(source.bottom, metal.bottom), source.right,
+                                    max(source.top, metal.top)), "VSSA")
+
+    # PORTS
+    for name in PORTS:
+        if name in trunks:
+            box = trunks[name]
+            label = dbox(box.left, box.top - 1.0, box.right, box.top)
+            port(cell, "met3", label, name)
+        else:
+            channel = next(channel for channel, track in wiring.tracks if track == name)
+            wiring.reach(channel, name, edge)
+            bottom, top_y = wiring.tracks[channel, name]
+            port(cell, "met2", dbox(edge - 1.0, bottom, edge, top_y), name)
+
+    # inner nets named for probing
+    for name in INNER:
+        if name in links:
+            name_net(cell, LINKS[name], links[name], name)
+            continue
+        channel, track = next(key for key in wiring.spans if net_of(key[1]) == name)
+        left, right = wiring.spans[channel, track]
+        bottom, top_y = wiring.tracks[channel, track]
+        name_net(cell, "met2", dbox(left, bottom, left + 1.0, top_y), name)
+
+    wiring.draw_tracks()
+    wiring.check()
+    placement = [(group, box.center()) for row in (pieces, shift_low, shift_high, quad_low, quad_high, upper)
+                 for group, _, box in row if group is not None]
+    return cell, placement
 
 
 def main(arguments):
-    out = arguments[0] if arguments else "build/layout"
-    os.makedirs(out, exist_ok=True)
+    out = arguments[0] if arguments else "build/layout/tanlix_core.gds"
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     layout = db.Layout()
     layout.dbu = 0.001
-    top, netlist = test_cell(layout)
-    layout.write(os.path.join(out, "core_test.gds"))
-    write_spice(os.path.join(out, "core_test.sp"), top.name, netlist)
+    draw_core(layout)
+    layout.write(out)
 
 
 if __name__ == "__main__":

@@ -77,6 +77,35 @@ class Circuits(unittest.TestCase):
                 self.assertNotRegex(card.lower(), r"\bm\s*=", card)
 
 
+class GainPieces(unittest.TestCase):
+    # R and the string are one drawn piece, so RL/R is a ratio of piece counts
+    def pieces(self, cell, subcircuit):
+        found, inside = [], False
+        for card in cards(os.path.join(ROOT, "spice", cell)):
+            words = card.split()
+            if words[0].lower() == ".subckt":
+                inside = words[1].lower() == subcircuit
+            elif inside and "sky130_fd_pr__res_high_po" in words:
+                found.append(words)
+        return found
+
+    def size(self, words):
+        return {key: value for key, value in (word.split("=") for word in words if "=" in word)}
+
+    def test_r_and_string_share_one_piece(self):
+        gain = self.pieces("tanlix_core.sp", "tanlix_core")
+        string = self.pieces("tanlix_rl_array.sp", "tanlix_rl_side")
+        self.assertTrue(gain and string)
+        for words in gain + string:
+            self.assertEqual(self.size(words), {"w": "2.85", "l": "25.65"}, " ".join(words))
+
+    def test_gain_sixteen_is_a_ratio_of_counts(self):
+        resistor = [words for words in self.pieces("tanlix_core.sp", "tanlix_core") if words[0].upper().startswith(("XRP", "XRN"))]
+        side = self.pieces("tanlix_rl_array.sp", "tanlix_rl_side")
+        self.assertEqual(len(resistor), 4)
+        self.assertEqual(2 * len(side) / len(resistor), 16)
+
+
 class Corners(unittest.TestCase):
     def test_corners_reach_both_ends(self):
         with open(os.path.join(ROOT, "signoff", "tanlix.limits.toml"), "rb") as handle:
