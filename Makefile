@@ -38,7 +38,7 @@ signoff: layout
 CROSSINGS := ss_cold_passives_low,ss_hot_passives_low,ff_hot_low_supply,ff_cold_passives_high
 
 crossings:
-	$(SIGNOFF) sim runs/crossings.toml dc core_loop bias_loop dm_loop cm_loop switch --corner $(CROSSINGS) --samples 0
+	$(SIGNOFF) sim runs/crossings.toml dc core_loop bias_loop dm_loop cm_loop ota_booster_loop switch --corner $(CROSSINGS) --samples 0
 	$(SIGNOFF) sim runs/crossings.toml startup --corner ff_cold_vddd_low
 	$(SIGNOFF) sim runs/crossings.toml latch_sweep --corner ff_cold --at gain=2,16
 

@@ -8,9 +8,12 @@ with its failing case, severity, fix and the test or run that covers it,
 with the figures that run gave.
 
 Figures name their run. "signoff run" is ``signoff run signoff/tanlix.toml``
-of 2026-12-24 on the schematic with estimated wire and well loads. "sim
-BENCH" is ``signoff sim signoff/tanlix.toml BENCH`` at every corner on the
-same day, and "make crossings" runs the corners of runs/crossings.toml.
+of 2026-12-24 with the drawn core extracted (capacitance only) inside the
+schematic circuit, and with estimated loads only on the wires between
+blocks. Findings that quote a figure from before the core was drawn say
+"schematic run". "sim BENCH" is ``signoff sim signoff/tanlix.toml BENCH`` at
+every corner on the same day, and "make crossings", "make series" and "make
+gradient" are the runs outside CI.
 Corners are tt, ss_cold, ss_hot and ff_cold, in that order where four
 figures are given.
 
@@ -38,8 +41,9 @@ tanlix_bias has two references.
 - IREF, through a Sooch cascode reference, sets the currents that flow
   through transistors alone: the tails, the OTA and CMFB bias currents and
   the core loads' cascode gate (VBPC).
-- An amplifier holds the top of eleven res_high_po units at VCM, and every
-  current whose I R drop sets a headroom is a copy of VCM/(11 Ru): the drain
+- An amplifier holds the top of 22 half-length res_high_po pieces, the
+  piece of R, at VCM, and every current whose I R drop sets a headroom is a
+  copy of VCM/(22 Rp): the drain
   sources at SUMP and SUMN (B), the centre-tap sink (2B), the level-shift
   feeds (F) and the gate of the OTA's tail booster. B R/2 and F Rfeed are
   0.30 V at every corner and every IREF.
@@ -76,8 +80,8 @@ Findings
      - blocker
      - RL per side at 2R to 16R gave every setting twice its gain.
      - Taps per side at R, 2R, 4R, 8R. RL is both sides in series.
-     - signoff run, function_typical -0.009 to -0.003 %, function -0.071 to
-       0.031 %, gain_error_g16 -0.008 to 0.045 %. Met.
+     - signoff run, function_typical -0.010 to -0.004 %, function -0.073 to
+       0.030 %, gain_error_g16 -0.008 to 0.044 %. Met.
    * - 2
      - blocker
      - A lone tail's output conductance shunts R, 1.3 to 2.5 % at gain 16.
@@ -86,7 +90,7 @@ Findings
        and noise do not reach R or SUMP. The tails are long-channel sinks
        with no cascode, as the specification asks.
      - sim tail records g_T of 4.73, 6.67, 4.79 and 4.77 uS. signoff run,
-       core_transfer 1.0007 to 1.0009, gain_error_g16 within 0.045 %. Met.
+       core_transfer 1.0007 to 1.0009, gain_error_g16 within 0.044 %. Met.
    * - 3
      - blocker
      - The OTA's first-stage common mode had no loop.
@@ -104,16 +108,16 @@ Findings
      - major
      - A fully-on NMOS switch gives negative noise in the kit's model.
      - No NMOS in any signal-path switch.
-     - signoff run, noise_g16 23.7 to 31.6 nV/rtHz. The rerun with force
-       and sense switches twice as wide (recorded below) gives 31.543
-       against 31.551 nV/rtHz at ss_hot.
+     - signoff run, noise_g16 23.9 to 31.8 nV/rtHz. The schematic-run
+       rerun with force and sense switches twice as wide (recorded below)
+       gave 31.543 against 31.551 nV/rtHz at ss_hot.
    * - 6
      - blocker
      - A neutraliser aimed at 0.7 leaves a third of 2/gm, and a negative
        conductance across A and B latches.
      - Superseded by the replica loop (finding 16).
-     - signoff run, no_latch within 1.6e-5 mV, no_latch_mismatch within
-       1.5e-5 mV. The ramp to +/-1.2 V and back at ff_cold shows no latch
+     - signoff run, no_latch within 1.7e-5 mV, no_latch_mismatch within
+       1.7e-5 mV. The ramp to +/-1.2 V and back at ff_cold shows no latch
        (recorded below).
    * - 7
      - major
@@ -121,7 +125,7 @@ Findings
        VDDD absent was undefined.
      - startup_gain row. The level shifters close the gain-2 tap whenever
        no other tap is selected.
-     - signoff run, startup -0.84 to 2.70 mV, startup_gain -0.008 to
+     - signoff run, startup -0.90 to 2.53 mV, startup_gain -0.008 to
        0.045 %, either supply first. VDDD 1.62 V with VDDA 3.6 V at -40 C
        recorded below. Met.
    * - 8
@@ -130,40 +134,40 @@ Findings
        output.
      - Mismatch rows at every corner. no_latch takes the difference of the
        two recoveries.
-     - signoff run, gain_error_g16_mismatch -0.63 to 0.58 % (10 samples),
-       offset -6.10 to 6.35 mV (30 samples). Met.
+     - signoff run, gain_error_g16_mismatch -0.33 to 0.36 % (10 samples),
+       offset -7.84 to 7.67 mV (30 samples). Met.
    * - 9
      - minor
      - Cf ignored the string's own capacitance.
      - Cf per tap set with the string in place.
-     - signoff run, bandwidth_g16 3.56 to 7.00 MHz, pm_differential 72.6
-       to 82.7 deg over every gain. Met.
+     - signoff run, bandwidth_g16 3.52 to 6.95 MHz, pm_differential 72.4
+       to 82.6 deg over every gain. Met.
    * - 10
      - major
      - Tails and drain sources inside tanlix_core would not match the
        drawn cell in LVS.
      - Tails, centre-tap sink, drain sources and feeds sit in tanlix_bias.
-     - LVS comes with the layout, which is not drawn yet (listed).
+     - LVS of the drawn core in signoff/core.toml. Met.
    * - 11
      - blocker
      - Source nodes at 0.51 to 0.56 V at ss_cold leave a plain cascoded
        tail out of saturation at the gain-2 peaks.
      - The tail carries no signal current in this core, so a single
        long-channel sink serves.
-     - signoff run, thd_g2 -80.8, -82.6, -78.4 and -84.3 dBc. sim tail
+     - signoff run, thd_g2 -80.8, -82.5, -78.3 and -84.2 dBc. sim tail
        records -55.7, -48.8, -55.2 and -55.8 dBc for the tail pair alone
        with +/-0.2 V on its nodes, which does not reach the output.
    * - 12
      - major
      - A plain cascode's g_T at ss_hot puts the mean gain error near 0.73 %.
      - As finding 2.
-     - signoff run, gain_error_g16_mismatch at ss_hot -0.63 %. Met.
+     - signoff run, gain_error_g16_mismatch at ss_hot -0.33 %. Met.
    * - 13
      - minor
      - Tail and drain-source noise take most of 60 nV/rtHz.
      - Drain sources are cascoded PMOS with 0.6 V of res_high_po
        degeneration. The tail's noise does not reach R.
-     - signoff run, noise_g16 31.6 nV/rtHz at ss_hot, stretch row met.
+     - signoff run, noise_g16 31.8 nV/rtHz at ss_hot, stretch row met.
    * - 14
      - minor
      - At gain 16 an unused tap swings below SUM and forward-biases a well
@@ -176,7 +180,7 @@ Findings
      - minor
      - The bandwidth line mixed differential RL and per-side Cf.
      - Bandwidth from the per-side string and Cf.
-     - signoff run, bandwidth_g16 at least 3.56 MHz. Met.
+     - signoff run, bandwidth_g16 at least 3.52 MHz. Met.
    * - 16
      - blocker
      - R between the low source nodes keeps the body effect in the gain,
@@ -191,16 +195,17 @@ Findings
      - The local loop had 47.9 to 53.1 deg of margin at gains 2 and 16 with
        the shifter wells' capacitance in place, and no row covered it.
      - A zero in series with the ERR capacitor (six res_high_po units in
-       parallel), and 135 fF a side of estimated well load at SHP and SHN.
+       parallel). The schematic carried 135 fF a side of estimated well
+       load at SHP and SHN; the drawn core's extraction gives 132 fF.
      - core_loop breaks each side at the replica gate. signoff run,
-       pm_core_loop 74.9/75.7, 83.1/83.5, 77.8/78.5 and 72.4/73.3 deg at
+       pm_core_loop 71.4/72.2, 79.2/79.6, 74.4/75.1 and 68.9/69.8 deg at
        gains 2/16. Met.
    * - 18
      - blocker
      - The overload bench passed a dead circuit (IREF at 0 read 2e-5 mV).
      - The bench also takes the gain from a 10 mV step 10 us after each
        overload.
-     - signoff run, no_latch_recovery_gain -0.008 to 0.046 %. With IREF at
+     - signoff run, no_latch_recovery_gain -0.008 to 0.044 %. With IREF at
        0 it reads -100 %. The planted fault (the IREF reference's lower
        device with its gate on its own drain) fails it in the same run.
    * - 19
@@ -210,37 +215,42 @@ Findings
      - Cascoded feeds with one unit of degeneration from their own
        reference leg, 100/4 loads under 100/1 cascodes with the cascode
        gate 0.1 V over the loads' Vdsat, 100/0.5 shunts.
-     - signoff run, saturation_margin 109, 72, 102 and 99 mV, thd_g2 at
-       ss_hot -78.4 dBc, stretch row met at every corner.
+     - signoff run, saturation_margin 119, 74, 93 and 109 mV, thd_g2 at
+       ss_hot -78.3 dBc, stretch row met at every corner.
    * - 20
      - major
      - IREF off by 20 % clipped the gain-2 output at ff_cold or took the
        gain error to 1.05 % at ss_hot.
      - See 22.
      - signoff run, gain_error_g16_iref_low 0.003 to 0.046 %,
-       gain_error_g16_iref_high -0.021 to 0.042 %, thd_g2_iref_low -78.4,
-       -80.6, -76.3, -81.4 dBc, thd_g2_iref_high -82.4, -83.9, -79.8,
-       -86.0 dBc. Met.
+       gain_error_g16_iref_high -0.021 to 0.041 %, thd_g2_iref_low -78.4,
+       -80.6, -76.2, -81.4 dBc, thd_g2_iref_high -82.3, -83.8, -79.7,
+       -85.9 dBc. Met.
    * - 21
      - major
      - dc missed its finds at gains 2 and 4 ("out of interval").
      - Every point from its own operating point, with VDIF set by alter.
-     - signoff run, gain_error_g2_to_g8 0.002 to 0.055 %. Met.
+     - signoff run, gain_error_g2_to_g8 0.004 to 0.056 %. Met.
    * - 22
      - blocker
      - No IREF-derived shunt bias fits both ends of IREF and the resistor
        corners.
      - The shunt bias, CR sink, feeds and booster gate are copies of VCM
-       across eleven res_high_po units (Bias, above).
+       across 22 res_high_po pieces (Bias, above).
      - Shunt headroom run below: 30.0 to 34.0 % of the shunt's bias left at
        the gain-2 peak and SUMP at 1.62 to 1.67 V over IREF 16 to 24 uA.
-       signoff run, pm_vref_loop 80.1 to 83.2 deg.
+       signoff run, pm_vref_loop 79.7 to 82.9 deg.
    * - 23
      - major
      - Splitting R into more pieces than the string's units breaks the
        ratio of piece counts.
-     - R and the string from one drawn piece.
-     - Open: comes with the drawn core (listed).
+     - R, the feeds and the string are built from one half-length piece
+       (2.85 by 25.65 um, about 3.06 kOhm), in spice/ and in the layout. R
+       is two pieces a side and each side of the string 32, so gain 16 is
+       64 pieces over 4.
+     - tests/test_netlists.py checks the pieces and their counts, and LVS
+       in signoff/core.toml compares the drawn pieces' length. signoff run,
+       gain_error_g16 -0.008 to 0.044 % on the extracted core. Met.
    * - 24
      - major
      - Make-before-break is lost at every change to or from gain 2.
@@ -268,18 +278,24 @@ Findings
    * - C3
      - major
      - Capacitance-only extraction cannot show wire resistance in R's path.
-     - Kelvin sense at R's heads, a resistance extraction run once.
-     - Open: comes with the drawn core (listed).
+     - Kelvin sense at R's end heads, and the links between pieces joined
+       head to head (Layout of the core, below).
+     - make series: 1.2 Ohm a side of wiring in series with R, within the
+       6 Ohm target, beside 10.5 Ohm a side that Magic places inside the
+       pieces' heads. Met.
    * - C4
      - major
      - ABBA per side gives the two sides different centres.
-     - Both sides interleaved about one centre.
-     - Open: comes with the drawn core (listed).
+     - Both sides interleaved about one centre, with dummies at every row
+       end (Layout of the core, below, and doc/core_layout.png).
+     - make gradient: a threshold gradient of 1 mV across the cell moves
+       the offset by at most 6.1e-7 mV, a 1 % resistor gradient by 6.9e-9
+       mV. With the sides apart, 0.358 and 0.744 mV. Met.
 
 The OTA's first-stage tail is now a regulated cascode with a booster. This
 changes a block, and the reason is in doc/notes (the plain tail gave the
 OTA's common mode a right-half-plane pole). The booster's loop is covered
-by pm_ota_booster, 63.3, 62.8, 65.4 and 62.7 deg in the signoff run.
+by pm_ota_booster, 63.0, 62.5, 65.0 and 62.3 deg in the signoff run.
 
 The specified input stage, three recorded attempts
 --------------------------------------------------
@@ -370,14 +386,83 @@ The best of the three forms misses the 1 % gain row by a factor of about
 four, so the product keeps the replica loop, and signoff/pending keeps
 core_neutraliser_form with this figure.
 
+Layout of the core
+------------------
+
+layout/core.py draws tanlix_core from the kit's layers with klayout.db
+(doc/core_layout.png). The mirror loads and the compensation of each side
+sit in tanlix_core_load, which stays schematic, so the drawn cell holds the
+matched devices alone. The rows run from bottom to top:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Units, left to right
+   * - pieces of R and the feeds
+     - FP FN GP GN GN GP FN FP
+   * - level shifters, lower
+     - LSN LSP LSP LSN LSN LSP LSP LSN
+   * - level shifters, upper
+     - LSP LSN LSN LSP LSP LSN LSN LSP
+   * - input and replica, lower
+     - IP RP RN IN IN RN RP IP
+   * - input and replica, upper
+     - IN RN RP IP IP RP RN IN
+   * - cascodes and shunts
+     - CIP CRP CRN CIN SHP SHN SHN SHP CIN CRN CRP CIP
+
+Every row has a dummy at each end. A MOS unit is two fingers sharing a
+drain (25 um wide, 12.5 um for the cascodes), each shifter unit has its own
+n-well and tap ring, and each piece is one half-length res_high_po. Every
+group of either side has its centroid on the cell's centre line and at the
+mid-height of its rows, so a linear gradient in any direction moves both
+sides alike. The nets run on metal 2 tracks in the channels between rows,
+metal 3 stubs reach down to the terminals, and metal 3 trunks join the
+channels at the right-hand side. The cell is 87.5 by 220.5 um.
+
+R's end heads (SP at GP, SN at GN) each carry two stubs. One goes to the
+level shifters' gates and carries no current, and the other to the shunt's
+source, so the two meet only on the head's metal 1 (C3). The links in
+series with R join neighbouring heads directly: CR and RMIDN on metal 1,
+RMIDP on metal 2 over RMIDN.
+
+signoff/core.toml judges the cell alone: zero errors in Magic's full rules
+and the kit's KLayout deck, an LVS match, and core_transfer 1.0007 to 1.0009
+on the extracted core inside the schematic circuit. Its planted fault
+(tests/faults/quad_pattern_slip.patch, one upper quad unit typed RP in place
+of RN) fails LVS.
+
+- make series: Magic's resistance extraction of the drawn core
+  (runs/core_rc.toml) with 100 uA between the two shunts' source contacts.
+  R as sensed at the shifters' gates is 12282.6 Ohm against 12259.1 Ohm for
+  the four pieces alone, so 11.8 Ohm a side, or 0.19 % of gain if all of it
+  were in series. Of this, 10.5 Ohm a side lies inside the B heads of the
+  two pieces: Magic gives 5.2 to 5.3 Ohm between a B head's device terminal
+  and its metal 1, against 0.5 to 0.8 Ohm for an A head drawn alike, and the
+  figure followed the head when the row was flipped. Every piece carries
+  one B head, the string's as well, so that part belongs to the piece and
+  not to the wiring. The wiring proper is 1.2 Ohm a side, within the 6 Ohm
+  target. The force path keeps 33.5 Ohm a side out of the voltage across R.
+  The first layout, with every link through a track, gave 13.9 Ohm a side
+  (doc/notes/core-series-links.md).
+- make gradient (runs/gradient.py): the core written unit by unit from the
+  drawn placement, inside the schematic circuit, and the offset bench at tt
+  at gains 2 and 16. Against the same netlist with no gradient, a threshold
+  gradient of 1 mV across the cell's width moves the offset by 6.1e-7 mV,
+  1 mV across its height by 6.1e-9 mV, and a 1 % gradient of the pieces'
+  sheet resistance across the width by 6.9e-9 mV. With the P groups moved
+  to one side of the centre line and the N groups to the other, the same
+  gradients give 0.358 mV and 0.744 mV (C4).
+
 Runs outside CI
 ---------------
 
 ``make crossings`` runs each block's shortest bench at corners the table
-leaves out, and the whole circuit on a slow ramp. The corners are ss at
--40 C with resistors and capacitors low, ss at 85 C with them low, ff at
-85 C and 3.0 V with them high, and ff at -40 C and 3.6 V with them high. Every
-row of those benches was met:
+leaves out, and the whole circuit on a slow ramp, with the drawn core
+extracted. The corners are ss at -40 C with resistors and capacitors low,
+ss at 85 C with them low, ff at 85 C and 3.0 V with them high, and ff at
+-40 C and 3.6 V with them high. Every row of those benches was met:
 
 .. list-table::
    :header-rows: 1
@@ -398,37 +483,37 @@ row of those benches was met:
      -
      -
    * - saturation_margin, mV
-     - 53.7
-     - 85.6
-     - 113.1
-     - 117.4
+     - 55.3
+     - 96.1
+     - 103.6
+     - 115.7
    * - CR, V
-     - 0.139
-     - 0.343
-     - 0.455
-     - 0.230
-   * - pm_core_loop, deg
-     - 67.9 to 84.9 over the four, worst at ss_hot with passives low
-     -
-     -
-     -
+     - 0.140
+     - 0.345
+     - 0.458
+     - 0.231
+   * - pm_core_loop, deg (gains 2 and 16)
+     - 68.0, 68.8
+     - 65.1, 66.2
+     - 75.3, 76.0
+     - 80.1, 80.6
    * - pm_differential, deg
-     - 71.2 to 84.6 over the four, worst at ss_cold with passives low
+     - 71.1 to 84.5 over the four, worst at ss_cold with passives low
      -
      -
      -
    * - pm_common_mode, deg
-     - 60.95 to 67.6 over the four
+     - 60.97 to 67.6 over the four
      -
      -
      -
    * - pm_ota_booster, deg
-     - 62.1 to 66.4 over the four, worst at ff_hot
-     -
-     -
-     -
+     - 62.3
+     - 66.0
+     - 61.9
+     - 61.8
    * - pm_vref_loop, deg
-     - 80.0 to 83.3 over the four
+     - 79.6 to 83.1 over the four
      -
      -
      -
@@ -438,31 +523,37 @@ row of those benches was met:
      - 0.531, 0.663
      - 0.443, 0.553
 
-The saturation margin at ss_cold with passives low, 53.7 mV, is the closest
-to its 50 mV row, set by the centre-tap sink at CR of 0.139 V.
+The saturation margin at ss_cold with passives low, 55.3 mV, is the closest
+to its 50 mV row, set by the centre-tap sink at CR of 0.140 V. The first
+run with the drawn core gave 48.7 mV there, before the bias reference was
+made of the same half-length pieces as R (doc/notes/reference-pieces.md).
 
 Other runs:
 
 - Start-up with VDDD at 1.62 V and VDDA at 3.6 V at -40 C (ff devices,
-  passives low), either supply first: startup 1.94 mV, startup_gain
-  0.045 %.
+  passives low), either supply first: startup 1.82 mV, startup_gain
+  0.044 %.
 - The whole circuit at ff_cold on a ramp of 0.1 mV/us to -1.2 V, +1.2 V and
-  back (latch_sweep): 0.017 mV of output hysteresis at gain 2 and 0.82 mV
-  at gain 16, 0.006 and 0.012 mV across R, with the largest output 1.20 V
-  and 3.46 V differential. No latch. At 1 mV/us the output read 26 mV at
-  gain 16, which is its recovery from saturation, not a second state.
-- Noise at gain 16 with force and sense switches twice as wide, from a copy
-  of tanlix_rl_array: 27.864, 24.619, 31.543 and 23.709 nV/rtHz against
-  27.870, 24.624, 31.551 and 23.714 nV/rtHz as built. The output falls by
-  0.03 %, which is the switches' own thermal noise, and shows no sign of
-  the negative-noise artefact of a fully-on NMOS.
-- Shunt headroom at the gain-2 peak over IREF of 16, 20 and 24 uA, from a
-  scratch deck on the dc testbench: 32.5 %, 30.0 %, 34.0 % and 31.6 % of the
-  shunt's bias left at tt, ss_cold, ss_hot and ff_cold, the same to 0.02 %
-  at the three IREF values. SUMP sits at 1.655, 1.674, 1.643 and 1.663 V.
-- sim tail, recorded for the tails: 155, 162, 157 and 153 uA a side, with
-  4.7 to 6.7 uS of output conductance and 16.4 pA/rtHz of noise at
-  100 kHz. The centre-tap sink carries 87 to 111 uA of common mode only.
+  back (latch_sweep): 0.071 mV of output hysteresis at gain 2 and 0.74 mV
+  at gain 16, 0.029 and 0.017 mV across R, with the largest output 1.20 V
+  and 3.46 V differential. No latch. In the schematic run, at 1 mV/us the
+  output read 26 mV at gain 16, which is its recovery from saturation, not
+  a second state.
+- From the schematic run, before the core was drawn: noise at gain 16 with
+  force and sense switches twice as wide, from a copy of tanlix_rl_array,
+  27.864, 24.619, 31.543 and 23.709 nV/rtHz against 27.870, 24.624, 31.551
+  and 23.714 nV/rtHz as built. The output falls by 0.03 %, which is the
+  switches' own thermal noise, and shows no sign of the negative-noise
+  artefact of a fully-on NMOS.
+- From the schematic run: shunt headroom at the gain-2 peak over IREF of
+  16, 20 and 24 uA, from a scratch deck on the dc testbench, 32.5 %,
+  30.0 %, 34.0 % and 31.6 % of the shunt's bias left at tt, ss_cold, ss_hot
+  and ff_cold, the same to 0.02 % at the three IREF values. SUMP sat at
+  1.655, 1.674, 1.643 and 1.663 V.
+- From the schematic run: sim tail, recorded for the tails, 155, 162, 157
+  and 153 uA a side, with 4.7 to 6.7 uS of output conductance and
+  16.4 pA/rtHz of noise at 100 kHz. The centre-tap sink carries 87 to
+  111 uA of common mode only.
 
 Operating point
 ---------------
@@ -478,37 +569,37 @@ From the signoff run's dc at gain 16 with zero input, in volts.
      - ss_hot
      - ff_cold
    * - OTA inputs (SENP, SENN)
-     - 1.667
-     - 1.726
-     - 1.629
-     - 1.690
+     - 1.665
+     - 1.722
+     - 1.627
+     - 1.688
    * - first-stage tail
-     - 0.597
-     - 0.561
-     - 0.588
-     - 0.588
+     - 0.596
+     - 0.558
+     - 0.587
+     - 0.587
    * - first-stage outputs (X1P, X1N)
      - 2.164
      - 1.698
      - 1.880
      - 2.432
    * - load gate (VCMC)
-     - 1.787
-     - 1.378
-     - 1.491
-     - 2.081
+     - 1.788
+     - 1.379
+     - 1.492
+     - 2.082
    * - outputs (OUTP, OUTN)
      - 1.651
      - 1.653
      - 1.649
      - 1.652
    * - source node (AP)
-     - 0.616
-     - 0.526
-     - 0.638
+     - 0.615
+     - 0.525
+     - 0.637
      - 0.585
    * - centre tap (CR)
-     - 0.299
-     - 0.148
-     - 0.361
-     - 0.217
+     - 0.300
+     - 0.149
+     - 0.362
+     - 0.219

@@ -1,7 +1,7 @@
 * Two references. IREF sets the currents that flow through transistors alone
 * (tails, OTA and CMFB bias, core load cascode gate). Every current whose I R
 * drop sets a headroom (drain sources, feeds, centre-tap sink, OTA booster
-* gate) is a copy of VCM across eleven res_high_po units, so B R/2 and
+* gate) is a copy of VCM across 22 half-length res_high_po pieces, so B R/2 and
 * F Rfeed stay at 0.30 V over IREF and the resistor corner.
 .subckt tanlix_bias IREF VCM NREF NSENSE AP AN CR UP UN SUMP SUMN VBPC IOTA ICMFB VBOOST VDDA VSSA
 
@@ -44,8 +44,8 @@ XPCT ICMFB PRD PCX VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd
 XDLC VBPC VBPC VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * VCM REFERENCE
-* The amplifier holds NREF at VCM, so the eleven units carry VCM/(11 Ru), about
-* 25 uA. Its input NSENSE is a port of its own, joined to NREF one level up,
+* The amplifier holds NREF at VCM, so the 22 pieces carry VCM/(22 Rp), about
+* 24.5 uA. Its input NSENSE is a port of its own, joined to NREF one level up,
 * so that a testbench can break the loop there. BPD is a slow node: every
 * degenerated PMOS gate hangs on it, and CBPD to VDDA makes it the dominant
 * pole and keeps Vsg steady against VDDA.
@@ -63,17 +63,30 @@ XRR4 RR3 RR4 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
 XMR MRD BPD RR4 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=29 as=29 pd=200.6 ps=200.6
 XMRC NREF BPC MRD VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
 
-XRX1 NREF RX1 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XRX2 RX1 RX2 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XRX3 RX2 RX3 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XRX4 RX3 RX4 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XRX5 RX4 RX5 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XRX6 RX5 RX6 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XRX7 RX6 RX7 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XRX8 RX7 RX8 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XRX9 RX8 RX9 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XRX10 RX9 RX10 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XRX11 RX10 VSSA VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+* 22 half-length pieces, the piece of R and the feeds, so that B R/2 and
+* F Rfeed are ratios of piece counts
+XRX1 NREF RX1 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRX2 RX1 RX2 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRX3 RX2 RX3 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRX4 RX3 RX4 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRX5 RX4 RX5 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRX6 RX5 RX6 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRX7 RX6 RX7 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRX8 RX7 RX8 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRX9 RX8 RX9 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRX10 RX9 RX10 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRX11 RX10 RX11 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRX12 RX11 RX12 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRX13 RX12 RX13 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRX14 RX13 RX14 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRX15 RX14 RX15 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRX16 RX15 RX16 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRX17 RX16 RX17 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRX18 RX17 RX18 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRX19 RX18 RX19 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRX20 RX19 RX20 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRX21 RX20 RX21 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XRX22 RX21 VSSA VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
 
 * DRAIN SOURCES AT SUMP, SUMN
 * two reference legs each, B = 2 VCM/(11 Ru); 0.6 V of degeneration keeps

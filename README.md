@@ -1,6 +1,6 @@
 # Tanlix
 
-Tanlix is a differential programmable-gain front end on SKY130 that sits between the analog pins of a microcontroller and its SAR ADC. It runs from 3.0 to 3.6 V on g5v0d10v5 devices over -40 to 85 C. The input stage turns the differential input into a current Vin/R through one res_high_po resistor R, and a fully differential transimpedance stage turns it back into a voltage across a switched res_high_po string, so the gain is RL/R (2, 4, 8 or 16, chosen by static pins) and is set by a resistor ratio alone. The main figure is untrimmed gain accuracy of 1 % at gain 16.
+Tanlix is a differential programmable-gain front end on SKY130 that sits between the analog pins of a microcontroller and its SAR ADC. It runs from 3.0 to 3.6 V on g5v0d10v5 devices over -40 to 85 C. The input stage turns the differential input into a current Vin/R through a res_high_po resistor R, and a fully differential transimpedance stage turns it back into a voltage across a switched res_high_po string, so the gain is RL/R (2, 4, 8 or 16, chosen by static pins) and is set by a resistor ratio alone. The main figure is untrimmed gain accuracy of 1 % at gain 16.
 
 ```
             +---------------------------+  Vin/R   +------------------------------+
@@ -17,7 +17,9 @@ Each side of the input stage is a local loop. The input device and a replica dev
 
 The specification asks for a positive-feedback gm neutraliser with body-effect compensation diodes in the input stage. That form is not built. Three forms of it, reconstructed from the Calvo letter's text, were simulated at the four corners (doc/design_review.rst): the best delivers 0.955 to 1.027 of the current of R, against the 1 % that the gain row needs, and the exact-in-principle cross-quad latches at large inputs. The replica loop keeps the letter's shared-source body compensation and replaces the neutraliser by loop gain. The departure stays listed in signoff/pending as core_neutraliser_form.
 
-The bias has two references. IREF sets the currents that flow through transistors alone (tails, OTA and CMFB bias). An amplifier holds VCM across eleven res_high_po units, and every current whose I R drop sets a headroom (the shunt bias through R/2, the centre-tap sink, the level-shift feeds, the OTA tail booster's gate) is a copy of that current, so those drops hold over IREF and the resistor corner.
+The bias has two references. IREF sets the currents that flow through transistors alone (tails, OTA and CMFB bias). An amplifier holds VCM across 22 res_high_po pieces, the same piece as R, and every current whose I R drop sets a headroom (the shunt bias through R/2, the centre-tap sink, the level-shift feeds, the OTA tail booster's gate) is a copy of that current, so those drops hold over IREF and the resistor corner.
+
+The core's matched devices are drawn (layout/core.py, doc/core_layout.png): input and replica devices, cascodes, shunts, level shifters and the pieces of R and the feeds, each kind interleaved between the sides about one common centre with dummies at the row ends. R and the feedback string are built from one half-length res_high_po piece, so RL/R is a ratio of piece counts with each piece's head included, and the level shifters sense R's end heads by their own wires (Kelvin). The mirror loads and compensation of each side (tanlix_core_load) and the other blocks are not drawn yet.
 
 ## Pins
 
@@ -33,46 +35,54 @@ The bias has two references. IREF sets the currents that flow through transistor
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tanlix.toml` on 2026-12-24, on the schematic netlist (view: schematic, with estimated wire and well loads), and is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C) unless a corner is named. Mismatch rows use fixed-seed samples. The core is not drawn yet, so the rows that the specification holds on the extracted core are met on the schematic only.
+Every figure below comes from `signoff run signoff/tanlix.toml` on 2026-12-24 and is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C) unless a corner is named. Every bench simulates the whole circuit, so every row's view is the drawn core extracted by Magic (capacitance only) inside the schematic of the other blocks, with estimated loads on the wires between blocks. signoff prints these rows as "met on the schematic", because the blocks other than the core are still schematic. Mismatch rows use fixed-seed samples.
 
-| Row | Limit | Worst | Where | Range over corners |
-|---|---|---|---|---|
-| gain_error_g16 | within 1 % | 0.045 % | ff_cold | -0.008 to 0.045 % |
-| gain_error_g16_mismatch | within 1 % (3 sigma) | -0.63 % | ss_hot, 10 samples | -0.63 to 0.58 % |
-| thd_g2 (and stretch) | at most -60 (-70) dBc | -78.4 dBc | ss_hot | -84.3 to -78.4 dBc |
-| noise_g16 (and stretch) | at most 60 (40) nV/rtHz | 31.6 nV/rtHz | ss_hot | 23.7 to 31.6 nV/rtHz |
-| bandwidth_g16 | at least 2 MHz | 3.56 MHz | ss_hot | 3.56 to 7.00 MHz |
-| offset | within 12 mV (3 sigma) | 6.35 mV | ss_hot, gain 2, 30 samples | -6.10 to 6.35 mV |
-| pm_differential | at least 55 deg | 72.6 deg | ff_cold, gain 16 | 72.6 to 82.7 deg |
-| pm_common_mode | at least 55 deg | 60.8 deg | ff_cold, gain 2 | 60.8 to 67.9 deg |
-| pm_core_loop | at least 55 deg | 72.4 deg | ff_cold, gain 2 | 72.4 to 83.5 deg |
-| power | at most 5 mW | 3.32 mW | tt | |
-| function_typical | within 2 % | -0.009 % | tt, gain 2 | -0.009 to -0.003 % |
-| function | within 2 % | -0.071 % | ss_hot, gain 4 | -0.071 to 0.031 % |
-| startup | within 25 mV | 2.70 mV | ss_cold | -0.84 to 2.70 mV |
-| startup_gain | within 5 % | 0.045 % | ff_cold | -0.008 to 0.045 % |
-| no_latch | within 50 mV | 1.6e-5 mV | ff_cold | |
-| no_latch_mismatch | within 50 mV | -1.5e-5 mV | ff_cold, 10 samples | |
-| no_latch_recovery_gain | within 5 % | 0.046 % | ff_cold | -0.008 to 0.046 % |
-| core_transfer (own row) | 0.99 to 1.01 | 1.0009 | ff_cold | 1.0007 to 1.0009 |
-| gain_error_g2_to_g8 (own row) | within 1 % | 0.055 % | ff_cold, gain 4 | 0.002 to 0.055 % |
-| gain_error_g16_iref_low, _high (own rows) | within 1 % | 0.046 % | ff_cold, IREF 16 uA | -0.021 to 0.046 % |
-| thd_g2_iref_low, _high (own rows) | at most -60 dBc | -76.3 dBc | ss_hot, IREF 16 uA | -86.0 to -76.3 dBc |
-| saturation_margin (own row) | at least 50 mV | 72 mV | ss_cold | 72 to 109 mV |
-| pm_ota_booster (own row) | at least 55 deg | 62.7 deg | ff_cold | 62.7 to 65.4 deg |
-| pm_vref_loop (own row) | at least 55 deg | 80.1 deg | ss_cold | 80.1 to 83.2 deg |
-| model_agreement, logic_bench, logic_reset, flow_* | | not measured | | listed in signoff/pending |
+| Row | Limit | Worst | Where | Range over corners | View |
+|---|---|---|---|---|---|
+| gain_error_g16 | within 1 % | 0.044 % | ff_cold | -0.008 to 0.044 % | extracted core |
+| gain_error_g16_mismatch | within 1 % (3 sigma) | 0.36 % | ff_cold, 10 samples | -0.33 to 0.36 % | extracted core |
+| thd_g2 (and stretch) | at most -60 (-70) dBc | -78.3 dBc | ss_hot | -84.2 to -78.3 dBc | extracted core |
+| noise_g16 (and stretch) | at most 60 (40) nV/rtHz | 31.8 nV/rtHz | ss_hot | 23.9 to 31.8 nV/rtHz | extracted core |
+| bandwidth_g16 | at least 2 MHz | 3.52 MHz | ss_hot | 3.52 to 6.95 MHz | extracted core |
+| offset | within 12 mV (3 sigma) | -7.84 mV | ss_hot, gain 2, 30 samples | -7.84 to 7.67 mV | extracted core |
+| pm_differential | at least 55 deg | 72.4 deg | ff_cold, gain 8 | 72.4 to 82.6 deg | extracted core |
+| pm_common_mode | at least 55 deg | 60.8 deg | ff_cold, gain 2 | 60.8 to 67.9 deg | extracted core |
+| pm_core_loop | at least 55 deg | 68.9 deg | ff_cold, gain 2 | 68.9 to 79.6 deg | extracted core |
+| power | at most 5 mW | 3.30 mW | tt | | extracted core |
+| function_typical | within 2 % | -0.010 % | tt, gain 2 | -0.010 to -0.004 % | extracted core |
+| function | within 2 % | -0.073 % | ss_hot, gain 4 | -0.073 to 0.030 % | extracted core |
+| startup | within 25 mV | 2.53 mV | ss_cold | -0.90 to 2.53 mV | extracted core |
+| startup_gain | within 5 % | 0.045 % | ff_cold | -0.008 to 0.045 % | extracted core |
+| no_latch | within 50 mV | -1.7e-5 mV | ff_cold | | extracted core |
+| no_latch_mismatch | within 50 mV | -1.7e-5 mV | ff_cold, 10 samples | | extracted core |
+| no_latch_recovery_gain | within 5 % | 0.044 % | ff_cold | -0.008 to 0.044 % | extracted core |
+| core_transfer (own row) | 0.99 to 1.01 | 1.0009 | ff_cold | 1.0007 to 1.0009 | extracted core |
+| gain_error_g2_to_g8 (own row) | within 1 % | 0.056 % | ff_cold, gain 4 | 0.004 to 0.056 % | extracted core |
+| gain_error_g16_iref_low, _high (own rows) | within 1 % | 0.046 % | ff_cold, IREF 16 uA | -0.021 to 0.046 % | extracted core |
+| thd_g2_iref_low, _high (own rows) | at most -60 dBc | -76.2 dBc | ss_hot, IREF 16 uA | -85.9 to -76.2 dBc | extracted core |
+| saturation_margin (own row) | at least 50 mV | 74 mV | ss_cold | 74 to 119 mV | extracted core |
+| pm_ota_booster (own row) | at least 55 deg | 62.3 deg | ff_cold | 62.3 to 65.0 deg | extracted core |
+| pm_vref_loop (own row) | at least 55 deg | 79.7 deg | ss_cold | 79.7 to 82.9 deg | extracted core |
+| model_agreement, logic_bench, logic_reset, flow_* | | not measured | | listed in signoff/pending | |
 
-Both planted faults are caught in the same run: the shunt gates swapped between the sides (tests/faults/shunt_gates_swapped.patch) fails gain_error_g16, and the IREF reference's lower device with its gate on its own drain (tests/faults/iref_diode_gate.patch) fails no_latch_recovery_gain. The runs outside CI (crossing corners, start-up with VDDD at 1.62 V, the sweep to +/-1.2 V and back, noise with wider switches) and the three forms of the specified input stage are recorded in doc/design_review.rst.
+`signoff run signoff/core.toml` judges the drawn core alone and ends SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, core_transfer 1.0007 to 1.0009 with the extracted core inside the schematic circuit, and an area of 19,843 um2 (about 87.5 by 220.5 um as drawn).
+
+Every planted fault is caught in the same runs. In signoff/tanlix.toml, each side's mirror load driving the other side's error node (tests/faults/load_outputs_swapped.patch) fails gain_error_g16, and the IREF reference's lower device with its gate on its own drain (tests/faults/iref_diode_gate.patch) fails no_latch_recovery_gain. In signoff/core.toml, one upper quad unit typed as a P-side replica in place of an N-side one (tests/faults/quad_pattern_slip.patch) fails LVS.
+
+The runs outside CI are recorded in doc/design_review.rst: the crossing corners, start-up with VDDD at 1.62 V, the sweep to +/-1.2 V and back, the wiring in series with R from Magic's resistance extraction (1.2 Ohm a side, beside 10.5 Ohm a side that the extraction places inside the pieces' heads), the offset from a linear gradient across the drawn placement (below 1e-6 mV, against 0.36 mV with the sides apart) and the three forms of the specified input stage.
 
 ## Using it
 
-The project needs these tools on PATH: `signoff` (the sign-off command, which judges every row against the locked table), ngspice 45, make and Python 3.11 or later. The SKY130 kit must be at $PDK_ROOT.
+The project needs these tools on PATH: `signoff` (the sign-off command, which judges every row against the locked table and the drawn core's DRC and LVS), ngspice 45, Magic, Netgen, KLayout, make and Python 3.11 or later with the klayout module for layout/core.py (LAYOUT_PYTHON, by default $PYTHON_EXE). The SKY130 kit must be at $PDK_ROOT.
 
 ```
 make            # whole circuit in transient at tt, printing the gain at each setting
-make test       # what CI runs: unit tests, signoff run on every configuration, signoff/pending
+make test       # what CI runs: unit tests, the core's GDS, signoff run on every configuration, signoff/pending
+make layout     # the core's GDS in build/layout/, never committed
 make crossings  # runs outside CI, recorded in doc/design_review.rst
+make series     # wiring in series with R, from Magic's resistance extraction
+make gradient   # offset from a linear gradient across the drawn placement
+make plots      # doc/core_layout.png, generated from the GDS (needs klayout.lay)
 ```
 
 `signoff run` ends with one verdict line. Only a last line of SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is not a pass, and CI prints that list after the run.
@@ -82,8 +92,9 @@ make crossings  # runs outside CI, recorded in doc/design_review.rst
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top level tanlix.sp |
+| layout/ | core.py, which draws tanlix_core with klayout.db, and plot.py, which renders it |
 | benches/ | one plain ngspice deck a figure, the shared drive and load (drive.inc), and thd.py |
-| runs/ | the corners and benches of the runs outside CI |
-| signoff/ | the locked table (a copy, never edited), the configuration and the pending list |
+| runs/ | the corners and scripts of the runs outside CI |
+| signoff/ | the locked table (a copy, never edited), the configurations (tanlix.toml for the whole circuit, core.toml for the drawn core) and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
-| doc/ | the design review and the notes on design failures |
+| doc/ | the design review, the notes on design failures and the layout plot |

@@ -54,3 +54,7 @@ corners and gains 2 and 16.
 - Three units in parallel (about 2 kOhm) gave 88 to 97 deg, but above the
   zero the loop gain stayed within 4 dB of 0 dB from 70 to 200 MHz, and the
   gain margin at ss_cold was only 11.8 dB.
+
+With the core drawn, the estimated well loads are gone: the extraction
+gives 132 fF from SHP to VSSA, and the signoff run on the extracted core
+gives pm_core_loop 68.9 to 79.6 deg.

@@ -23,3 +23,6 @@ keeps 30.0 to 34.0 % of its bias at the gain-2 peak, and SUMP sits between
 1.62 and 1.67 V (shunt headroom run below, recorded in the design review).
 The reference is a feedback loop of its own, so it has a Tian bench
 (bias_loop) and a row, pm_vref_loop.
+
+The reference later became 22 half-length pieces, the piece of R
+(reference-pieces.md).
