@@ -424,7 +424,6 @@ PORTS = ["INP", "INN", "SUMP", "SUMN", "AP", "AN", "UP", "UN", "CR", "SHP", "SHN
 INNER = ["DINP", "DREPP", "DINN", "DREPN", "SP", "SN", "FEEDP", "FEEDN", "RMIDP", "RMIDN"]
 
 # channels bottom to top: (track, width); nets reached from below come first
-SERIES = 2.0               # tracks in series with R
 TRACK = 0.5
 CHANNELS = {
     "pieces_low": [("VSSA", TRACK), ("FEEDP", TRACK), ("FEEDN", TRACK)],
@@ -495,8 +494,8 @@ class Wiring:
         self.stack(pad, layer, net)
         self.add("met3", dbox(x - width / 2, min(pad.bottom, bottom), x + width / 2, max(pad.top, top)), net)
         self.land(name, track, x - width / 2, x + width / 2)
-        span = self.spans.setdefault((name, track), [x - width / 2, x + width / 2])
-        span[0], span[1] = min(span[0], x - width / 2), max(span[1], x + width / 2)
+        self.reach(name, track, x - width / 2)
+        self.reach(name, track, x + width / 2)
 
     def clear_x(self, name, track, pin, preferred, width=STUB):
         """The x nearest to preferred along a bar where a stub keeps clear of other nets' metal 3."""
@@ -734,9 +733,9 @@ def draw_core(layout):
             name_net(cell, LINKS[name], links[name], name)
             continue
         channel, track = next(key for key in wiring.spans if net_of(key[1]) == name)
-        left, right = wiring.spans[channel, track]
+        start = wiring.spans[channel, track][0]
         bottom, top_y = wiring.tracks[channel, track]
-        name_net(cell, "met2", dbox(left, bottom, left + 1.0, top_y), name)
+        name_net(cell, "met2", dbox(start, bottom, start + 1.0, top_y), name)
 
     wiring.draw_tracks()
     wiring.check()

@@ -78,8 +78,9 @@ def netlist(core, placement, width, height, case):
 
 def configuration(folder):
     text = open(os.path.join(ROOT, "signoff/tanlix.toml")).read()
-    text = re.sub(r"\n# The core is drawn.*?\n\n", "\n", text, flags=re.S)
     text = re.sub(r"\[\[cell\]\]\nname = \"tanlix_core\"\nlayout = .*\n", "", text)
+    if "layout =" in text:
+        sys.exit("signoff/tanlix.toml names a layout that this run cannot take out")
     text = text.replace('schematic = "spice/{cell}.sp"', f'schematic = "{os.path.relpath(folder, ROOT)}/{{cell}}.sp"')
     text = re.sub(r"\n\[\[fault\]\].*", "\n", text, flags=re.S)
     return text
