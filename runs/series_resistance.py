@@ -78,7 +78,6 @@ def main():
     lines += [f"RG{index} {node} 0 1e12" for index, node in enumerate(sorted(nodes))]
     lines += [f"IP{index} 0 {node} {CURRENT / len(force_p)}" for index, node in enumerate(force_p)]
     lines += [f"IN{index} {node} 0 {CURRENT / len(force_n)}" for index, node in enumerate(force_n)]
-    lines += ["VGND vssa_ref 0 0"]
 
     # the same four pieces with nothing between them
     lines += [f"XA1 a0 a1 0 {PIECE} l=25.65", f"XA2 a1 a2 0 {PIECE} l=25.65",
@@ -87,7 +86,6 @@ def main():
     lines += [".control", "op",
               f"echo sense_v = $&v({sense_p[0]})", f"echo sense_n_v = $&v({sense_n[0]})",
               f"echo force_v = $&v({force_p[0]})", f"echo force_n_v = $&v({force_n[0]})",
-              "let spread = vecmax(v(" + "),v(".join(sense_p) + ")) - vecmin(v(" + "),v(".join(sense_p) + "))",
               "echo pieces_v = $&v(a0)", ".endc", ".end"]
     figures = simulate("\n".join(lines) + "\n")
 
