@@ -135,7 +135,11 @@ Findings
      - Mismatch rows at every corner. no_latch takes the difference of the
        two recoveries.
      - signoff run, gain_error_g16_mismatch -0.33 to 0.36 % (10 samples),
-       offset -7.84 to 7.67 mV (30 samples). Met.
+       offset -7.84 to 7.67 mV (30 samples). Met. The fixed-seed draws
+       follow the netlist's device order: at tt and gain 2, the circuit
+       before the bias reference became 22 pieces gives -6.07 to 4.87 mV,
+       and the same circuit with eleven unconnected pieces added, which
+       moves only the draws, -7.86 to 7.68 mV (sim offset, scratch copies).
    * - 9
      - minor
      - Cf ignored the string's own capacitance.

@@ -13,3 +13,9 @@ drop across it took CR 7 mV lower.
 Fix: the reference is 22 half-length pieces, so B R/2 and F Rfeed are
 ratios of piece counts again. The same corner then gave 55.3 mV, and ss_cold
 73.5 mV (signoff sim runs/crossings.toml dc at gain 2).
+
+The offset row's 3 sigma at gain 2 moved from 6.1 to 7.8 mV with this
+change. The circuit before it, with eleven unconnected pieces added to the
+bias, gives the same 7.9 mV at tt (sim offset, 30 samples), so the move
+comes from the fixed-seed draws, which follow the netlist's device order,
+and not from the reference.
