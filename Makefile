@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: tran
 
 # WHOLE CIRCUIT IN TRANSIENT AT TT
-tran:
+tran: layout
 	$(SIGNOFF) sim signoff/tanlix.toml tran --corner tt
 
 test: unit layout signoff pending
@@ -37,7 +37,7 @@ signoff: layout
 # whole circuit swept to +/-1.2 V both ways; results go in doc/design_review.rst
 CROSSINGS := ss_cold_passives_low,ss_hot_passives_low,ff_hot_low_supply,ff_cold_passives_high
 
-crossings:
+crossings: layout
 	$(SIGNOFF) sim runs/crossings.toml dc core_loop bias_loop dm_loop cm_loop ota_booster_loop switch --corner $(CROSSINGS) --samples 0
 	$(SIGNOFF) sim runs/crossings.toml startup --corner ff_cold_vddd_low
 	$(SIGNOFF) sim runs/crossings.toml latch_sweep --corner ff_cold --at gain=2,16
