@@ -400,6 +400,15 @@ QUAD_LOW = ["IP", "RP", "RN", "IN", "IN", "RN", "RP", "IP"]
 QUAD_HIGH = ["IN", "RN", "RP", "IP", "IP", "RP", "RN", "IN"]
 UPPER = ["CIP", "CRP", "CRN", "CIN", "SHP", "SHN", "SHN", "SHP", "CIN", "CRN", "CRP", "CIP"]
 
+# kind, finger width and length of each group's two-finger units
+FINGERS = {
+    "IP": ("nfet", 25, 1), "RP": ("nfet", 25, 1), "IN": ("nfet", 25, 1), "RN": ("nfet", 25, 1),
+    "CIP": ("nfet", 12.5, 0.5), "CRP": ("nfet", 12.5, 0.5), "CIN": ("nfet", 12.5, 0.5), "CRN": ("nfet", 12.5, 0.5),
+    "SHP": ("nfet", 25, 0.5), "SHN": ("nfet", 25, 0.5),
+    "LSP": ("pfet", 25, 1), "LSN": ("pfet", 25, 1),
+}
+PIECE_LENGTH = 25.65       # the poly.res marker, which Magic reports as l
+
 # drain, gate and source tracks of each group
 MOS = {
     "IP": ("DINP", "INP", "AP"), "RP": ("DREPP", "RGP", "AP"),
@@ -558,16 +567,18 @@ class Wiring:
             raise ValueError("\n".join(faults))
 
 
-def place_row(cell, units, pattern, y, flip_y=False):
-    """Units left to right about x = 0; returns (group, pins, box) of each, dummies as group None."""
-    x = -sum(unit.width() for unit in units) / 2
+def place_row(cell, pattern, unit_of, dummy, y, flip_y=False):
+    """Units left to right about x = 0, a dummy at each end; returns (group, pins, box) of each,
+    dummies as group None, and the row's width and height."""
+    units = [dummy] + [unit_of(group) for group in pattern] + [dummy]
+    width = sum(unit.width() for unit in units)
+    x = -width / 2
     placed = []
-    groups = [None] + list(pattern) + [None]
-    for unit, group in zip(units, groups):
+    for unit, group in zip(units, [None] + list(pattern) + [None]):
         pins = place(cell, unit, x, y, flip_y=flip_y)
         placed.append((group, pins, dbox(x, y, x + unit.width(), y + unit.height())))
         x += unit.width()
-    return placed
+    return placed, width, max(unit.height() for unit in units)
 
 
 def draw_core(layout):
@@ -575,31 +586,31 @@ def draw_core(layout):
     cell = layout.create_cell("tanlix_core")
     wiring = Wiring(cell)
 
-    nfet_quad = nfet_unit(layout, 25, 1)
-    nfet_cascode = nfet_unit(layout, 12.5, 0.5)
-    nfet_shunt = nfet_unit(layout, 25, 0.5)
-    pfet_shift = pfet_unit(layout, 25, 1)
-    piece = res_unit(layout, 25.65)
+    units = {}
+
+    def unit_of(group):
+        kind, w, l = FINGERS[group]
+        if (kind, w, l) not in units:
+            units[kind, w, l] = (nfet_unit if kind == "nfet" else pfet_unit)(layout, w, l)
+        return units[kind, w, l]
+
+    piece = res_unit(layout, PIECE_LENGTH)
     dummies = {
         "quad": nfet_dummy(layout, 25, 1, "VSSA"),
         "upper": nfet_dummy(layout, 25, 0.5, "VSSA"),
         "shift": pfet_dummy(layout, 25, 1, "VSSA"),
-        "piece": res_dummy(layout, 25.65, "VSSA"),
+        "piece": res_dummy(layout, PIECE_LENGTH, "VSSA"),
     }
-    upper_unit = {group: nfet_cascode if group.startswith("C") else nfet_shunt for group in UPPER}
 
     # ROWS
     y = 0.0
     y = wiring.channel("pieces_low", y)
-    pieces = place_row(cell, [dummies["piece"]] + [piece] * len(PIECES) + [dummies["piece"]], PIECES, y)
-    y += piece.height()
-    y = wiring.channel("pieces_high", y)
-    shift_low = place_row(cell, [dummies["shift"]] + [pfet_shift] * 8 + [dummies["shift"]], SHIFT_LOW, y, flip_y=True)
-    y += pfet_shift.height()
-    y = wiring.channel("shifters", y)
-    shift_high = place_row(cell, [dummies["shift"]] + [pfet_shift] * 8 + [dummies["shift"]], SHIFT_HIGH, y)
-    y += pfet_shift.height()
-    y = wiring.channel("quad_low", y)
+    pieces, _, height = place_row(cell, PIECES, lambda group: piece, dummies["piece"], y)
+    y = wiring.channel("pieces_high", y + height)
+    shift_low, _, height = place_row(cell, SHIFT_LOW, unit_of, dummies["shift"], y, flip_y=True)
+    y = wiring.channel("shifters", y + height)
+    shift_high, _, height = place_row(cell, SHIFT_HIGH, unit_of, dummies["shift"], y)
+    y = wiring.channel("quad_low", y + height)
     taps = []
 
     def tap_row(width, y):
@@ -607,21 +618,18 @@ def draw_core(layout):
         taps.append(place(cell, tap, -width / 2, y)["VSSA"][0][1])
         return y + tap.height()
 
-    quad_units = [dummies["quad"]] + [nfet_quad] * 8 + [dummies["quad"]]
-    quad_width = sum(unit.width() for unit in quad_units)
-    y = tap_row(quad_width, y)
-    quad_low = place_row(cell, quad_units, QUAD_LOW, y)
-    y = tap_row(quad_width, y + nfet_quad.height())
+    def nfet_row(pattern, dummy, y, flip_y=False):
+        """A row of nfet units between two substrate tap strips."""
+        width = sum(unit.width() for unit in [dummy, dummy] + [unit_of(group) for group in pattern])
+        y = tap_row(width, y)
+        placed, _, height = place_row(cell, pattern, unit_of, dummy, y, flip_y)
+        return placed, tap_row(width, y + height)
+
+    quad_low, y = nfet_row(QUAD_LOW, dummies["quad"], y)
     y = wiring.channel("gates", y)
-    y = tap_row(quad_width, y)
-    quad_high = place_row(cell, quad_units, QUAD_HIGH, y, flip_y=True)
-    y = tap_row(quad_width, y + nfet_quad.height())
+    quad_high, y = nfet_row(QUAD_HIGH, dummies["quad"], y, flip_y=True)
     y = wiring.channel("quad_high", y)
-    upper_units = [dummies["upper"]] + [upper_unit[group] for group in UPPER] + [dummies["upper"]]
-    upper_width = sum(unit.width() for unit in upper_units)
-    y = tap_row(upper_width, y)
-    upper = place_row(cell, upper_units, UPPER, y)
-    y = tap_row(upper_width, y + nfet_shunt.height())
+    upper, y = nfet_row(UPPER, dummies["upper"], y)
     wiring.channel("upper", y)
 
     # STUBS

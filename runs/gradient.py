@@ -19,16 +19,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build/gradient")
 THRESHOLD_MV = 1.0        # across the cell's width, or its height for the y case
 RESISTOR_PCT = 1.0        # the pieces' sheet resistance across the cell's width
-PIECE_L = 25.65
-
-# w and l of one finger, and the kind, by group
-SIZES = {
-    "IP": (25, 1, "nfet"), "RP": (25, 1, "nfet"), "IN": (25, 1, "nfet"), "RN": (25, 1, "nfet"),
-    "CIP": (12.5, 0.5, "nfet"), "CRP": (12.5, 0.5, "nfet"), "CIN": (12.5, 0.5, "nfet"), "CRN": (12.5, 0.5, "nfet"),
-    "SHP": (25, 0.5, "nfet"), "SHN": (25, 0.5, "nfet"),
-    "LSP": (25, 1, "pfet"), "LSN": (25, 1, "pfet"),
-}
-P_SIDE = {"IP", "RP", "CIP", "CRP", "SHP", "LSP", "FP", "GP"}
 CASES = {                  # threshold slope x, y (mV/um), resistor slope x (1/um), sides apart
     "none": (0, 0, 0, False),
     "threshold_x": (1, 0, 0, False),
@@ -53,10 +43,10 @@ def netlist(core, placement, width, height, case):
     for index, (group, centre) in enumerate(placement):
         x, y = centre.x, centre.y - height / 2
         if apart:
-            x = -abs(x) if group in P_SIDE else abs(x)
+            x = -abs(x) if group.endswith("P") else abs(x)
         name = f"{group}{index}"
-        if group in SIZES:
-            w, l, kind = SIZES[group]
+        if group in core.FINGERS:
+            kind, w, l = core.FINGERS[group]
             drain, gate, source = (core.net_of(track) for track in core.MOS[group])
             body = source if kind == "pfet" else "VSSA"
             shift = (threshold_x * THRESHOLD_MV / width * x + threshold_y * THRESHOLD_MV / height * y) / 1000
@@ -69,7 +59,7 @@ def netlist(core, placement, width, height, case):
         else:
             high, low = core.HEADS[group][seen.get(group, 0)]
             seen[group] = seen.get(group, 0) + 1
-            length = PIECE_L * (1 + resistor_x * RESISTOR_PCT / 100 / width * x)
+            length = core.PIECE_LENGTH * (1 + resistor_x * RESISTOR_PCT / 100 / width * x)
             lines.append(f"X{name} {core.net_of(high)} {core.net_of(low)} VSSA sky130_fd_pr__res_high_po "
                          f"w=2.85 l={length:.5f}")
     lines.append(".ends tanlix_core")
