@@ -1,0 +1,53 @@
+// Gain-select sequencer for the Tanlix feedback taps, VDDD domain.
+module tanlix_ctrl (
+  input  logic       clk,
+  input  logic       rst_n,   // asynchronous to clk, synchronised here
+  input  logic [1:0] gain,    // 0 to 3 for gain 2, 4, 8, 16; asynchronous pins
+  output logic [3:0] sel      // one tap line per gain, sel[0] for gain 2
+);
+
+  // SYNCHRONISERS
+  logic [1:0] reset_sync;
+  logic [1:0] gain_meta;
+  logic [1:0] gain_sync;
+  logic [1:0] gain_held;
+
+  always_ff @(posedge clk) begin
+    reset_sync <= {reset_sync[0], rst_n};
+    gain_meta  <= gain;
+    gain_sync  <= gain_meta;
+    gain_held  <= gain_sync;
+  end
+
+  wire in_reset = !reset_sync[1];
+  wire gain_stable = gain_sync == gain_held;   // same code on two clocks running
+
+  // TAP SEQUENCER
+  // target only moves while sel is settled on it, so during an overlap the
+  // newer tap is always the wanted one.
+  logic [1:0] target;
+  wire  [3:0] wanted = 4'b0001 << target;
+
+  // Reset has no asynchronous path into sel, because dropping the taps at
+  // once would open the loop. It goes through the overlap like any change,
+  // and the rule below also clears an unknown sel within two clocks.
+  always_ff @(posedge clk) begin
+    if (in_reset) begin
+      if (sel[0]) begin
+        sel    <= 4'b0001;
+        target <= 2'd0;
+      end else if ($countones(sel) == 2) begin
+        sel <= wanted;                      // finish the change under way
+      end else begin
+        sel <= sel | 4'b0001;               // close tap 2 beside the old one
+      end
+    end else if (sel == wanted) begin
+      if (gain_stable) target <= gain_sync;
+    end else if ((sel & wanted) != 4'b0000) begin
+      sel <= wanted;                        // new tap is closed, open the old
+    end else begin
+      sel <= sel | wanted;                  // close the new tap first
+    end
+  end
+
+endmodule
