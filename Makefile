@@ -4,15 +4,18 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 PLOT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tran test unit layout signoff pending crossings series gradient plots clean
+.PHONY: all tran test unit prepare layout cosim signoff pending crossings series gradient plots clean
 
 all: tran
 
 # WHOLE CIRCUIT IN TRANSIENT AT TT
-tran: layout
+tran: prepare
 	$(SIGNOFF) sim signoff/tanlix.toml tran --corner tt
 
-test: unit layout signoff pending
+test: unit prepare signoff pending
+
+# what the benches read besides the sources
+prepare: layout cosim
 
 # LAYOUT
 # the core's GDS stays in build/ and is never committed
@@ -21,12 +24,19 @@ layout: build/layout/tanlix_core.gds
 build/layout/tanlix_core.gds: layout/core.py
 	$(LAYOUT_PYTHON) layout/core.py $@
 
+# CONTROL LOGIC FOR d_cosim
+cosim: build/rtl/tanlix_ctrl_cosim.vvp
+
+build/rtl/tanlix_ctrl_cosim.vvp: benches/tanlix_ctrl_cosim.sv rtl/tanlix_ctrl.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s tanlix_ctrl_cosim -o $@ $^
+
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
 # Every configuration runs whole, and a failing one fails the target after
 # the rest have run.
-signoff: layout
+signoff: prepare
 	@status=0; for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
@@ -37,10 +47,11 @@ signoff: layout
 # whole circuit swept to +/-1.2 V both ways; results go in doc/design_review.rst
 CROSSINGS := ss_cold_passives_low,ss_hot_passives_low,ff_hot_low_supply,ff_cold_passives_high
 
-crossings: layout
+crossings: prepare
 	$(SIGNOFF) sim runs/crossings.toml dc core_loop bias_loop dm_loop cm_loop ota_booster_loop switch --corner $(CROSSINGS) --samples 0
 	$(SIGNOFF) sim runs/crossings.toml startup --corner ff_cold_vddd_low
 	$(SIGNOFF) sim runs/crossings.toml latch_sweep --corner ff_cold --at gain=2,16
+	$(SIGNOFF) sim runs/crossings.toml gain_change --corner ss_cold_clock_50mhz
 
 # wiring in series with R, from the core's resistance extraction
 series: layout

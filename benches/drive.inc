@@ -1,8 +1,4 @@
-* REFERENCES
-IREF 0 iref 20u
-RIREF iref 0 10meg
-VCMREF vcm_src 0 1.65
-RVCM vcm_src vcm 1k
+.include benches/fixture.inc
 
 * GAIN SELECT
 * static one-hot code at VDDD level, follows VDDD while it ramps
@@ -10,14 +6,3 @@ ESEL0 sel0 0 vddd 0 {gain == 2 ? 1 : 0}
 ESEL1 sel1 0 vddd 0 {gain == 4 ? 1 : 0}
 ESEL2 sel2 0 vddd 0 {gain == 8 ? 1 : 0}
 ESEL3 sel3 0 vddd 0 {gain == 16 ? 1 : 0}
-
-* ADC SAMPLING CAPACITORS
-CLOADP outp 0 2p
-CLOADN outn 0 2p
-
-XDUT inp inn outp outn vcm iref sel0 sel1 sel2 sel3 vdda vddd 0 tanlix
-
-* DIFFERENCES FOR THE MEASUREMENTS
-EOD od 0 outp outn 1
-EID id 0 inp inn 1
-BOC oc 0 v=(v(outp)+v(outn))/2

@@ -10,7 +10,11 @@ VINN inn_src 0 dc 1.65 sin(1.65 {-0.2/gain} 100k)
 RSRCP inp_src inp 1k
 RSRCN inn_src inn 1k
 
-.include benches/drive.inc
+* GAIN PINS
+EGAIN1 gain1 0 vddd 0 {gain >= 8 ? 1 : 0}
+EGAIN0 gain0 0 vddd 0 {gain == 4 || gain == 16 ? 1 : 0}
+
+.include benches/ctrl.inc
 
 .tran 10n 40u 0 10n
 

@@ -87,17 +87,21 @@ XN_onb ONB ON VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 p
 
 * FEEDBACK ARRAY
 .subckt tanlix_rl_array OUTP OUTN SUMP SUMN SENP SENN SEL0 SEL1 SEL2 SEL3 VDDD VDDA VSSA
-* select decode
-* SEL0 drives nothing. Tap 2 closes whenever SEL1 to SEL3 are all low, which
-* also covers VDDD down, so the loop is never left open.
+* select level shifters
+XL2 SEL0 VDDD ON0 ONB0 VDDA VSSA tanlix_rl_shift
 XL4 SEL1 VDDD ON4 ONB4 VDDA VSSA tanlix_rl_shift
 XL8 SEL2 VDDD ON8 ONB8 VDDA VSSA tanlix_rl_shift
 XL16 SEL3 VDDD ON16 ONB16 VDDA VSSA tanlix_rl_shift
 
-* tap 2 default, ONB2 = NAND(ONB4, ONB8, ONB16)
-XP_nand4 ONB2 ONB4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP_nand8 ONB2 ONB8 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP_nand16 ONB2 ONB16 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tap 2 decode, ONB2 = NOT(ON0 OR (ONB4 AND ONB8 AND ONB16))
+* Tap 2 closes on SEL0, so it is already closed when the logic drops the
+* other line on the way down to gain 2, and it also closes when no other line
+* is high, which covers VDDD down.
+XP_sel0 AOI ON0 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; in series with the three below
+XP_nand4 ONB2 ONB4 AOI VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP_nand8 ONB2 ONB8 AOI VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP_nand16 ONB2 ONB16 AOI VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN_sel0 ONB2 ON0 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN_nand4 ONB2 ONB4 NAND1 VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN_nand8 NAND1 ONB8 NAND2 VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN_nand16 NAND2 ONB16 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

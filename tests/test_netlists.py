@@ -125,6 +125,8 @@ class Decks(unittest.TestCase):
             with open(os.path.join(ROOT, config), "rb") as handle:
                 benches += tomllib.load(handle).get("bench", [])
         for bench in benches:
+            if "deck" not in bench:
+                continue
             with self.subTest(bench=bench["name"]):
                 with open(os.path.join(ROOT, bench["deck"])) as handle:
                     self.assertIn("set num_threads=1", handle.read())
@@ -134,24 +136,38 @@ class Decks(unittest.TestCase):
         # stand-alone input stages, not the macro
         with open(os.path.join(ROOT, "signoff", "tanlix.toml"), "rb") as handle:
             benches = tomllib.load(handle)["bench"]
-        shared = {}
-        for name in ("drive.inc", "open_loops.inc"):
-            with open(os.path.join(ROOT, "benches", name)) as handle:
-                shared[name] = handle.read()
         for bench in benches:
-            if bench["name"] in ("body", "switch", "neutraliser_forms"):
+            if bench["name"] in ("body", "switch", "neutraliser_forms") or "deck" not in bench:
                 continue
             with self.subTest(bench=bench["name"]):
-                with open(os.path.join(ROOT, bench["deck"])) as handle:
-                    text = handle.read()
-                for name, included in shared.items():
-                    if f".include benches/{name}" in text:
-                        text += included
+                text = with_bench_includes(bench["deck"])
                 for pattern in (r"(?m)^RSRCP inp_src inp 1k\b", r"(?m)^RSRCN inn_src inn 1k\b",
                                 r"(?m)^RVCM vcm_src vcm 1k\b", r"(?m)^IREF 0 iref 20u\b",
                                 r"(?m)^RIREF iref 0 10meg\b", r"(?m)^CLOADP outp 0 2p\b",
                                 r"(?m)^CLOADN outn 0 2p\b"):
                     self.assertRegex(text, pattern)
+
+    def test_logic_drives_the_select_pins_at_vddd(self):
+        text = with_bench_includes("benches/ctrl.inc")
+        self.assertRegex(text, r"(?m)^\.model to_pins dac_bridge\(out_low=0 out_high=\{vddd\}")
+        self.assertRegex(text, r"(?m)^\.model to_logic adc_bridge\(in_low=\{0\.3\*vddd\} in_high=\{0\.7\*vddd\}\)")
+        for line in range(4):
+            self.assertRegex(text, rf"(?m)^RSEL{line} drive{line} sel{line} 1k\b")
+        for deck in ("benches/tran.sp", "benches/gain_change.sp"):
+            with self.subTest(deck=deck):
+                text = with_bench_includes(deck)
+                self.assertIn(".include benches/ctrl.inc", text)
+                self.assertNotRegex(text, r"(?m)^ESEL")
+
+
+def with_bench_includes(path):
+    """A deck's text followed by every file of benches/ that it includes."""
+    with open(os.path.join(ROOT, path)) as handle:
+        text = handle.read()
+    for name in re.findall(r"(?m)^\.include (benches/\S+)", text):
+        text += with_bench_includes(name)
+    return text
+
 
 if __name__ == "__main__":
     unittest.main()
