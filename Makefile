@@ -4,7 +4,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 PLOT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tran test unit layout signoff pending crossings series gradient plots clean
+.PHONY: all tran test unit layout signoff pending crossings series gradient plots model-sweep model-spectrum clean
 
 all: tran
 
@@ -50,6 +50,15 @@ series: layout
 # offset from a linear gradient across the drawn placement
 gradient:
 	$(LAYOUT_PYTHON) runs/gradient.py
+
+# the real-number model at every gain code with its noise floor, and a long
+# gain-2 spectrum; tt parameters unless MODEL_PARAMETERS names the plusargs
+# file that the model bench writes. Results go in doc/model.md.
+model-sweep:
+	$(PYTHON) model/records.py sweep $(MODEL_PARAMETERS)
+
+model-spectrum:
+	$(PYTHON) model/records.py spectrum $(MODEL_PARAMETERS)
 
 # the drawn core for the documents (needs klayout.lay)
 plots: layout

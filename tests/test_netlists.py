@@ -125,13 +125,16 @@ class Decks(unittest.TestCase):
             with open(os.path.join(ROOT, config), "rb") as handle:
                 benches += tomllib.load(handle).get("bench", [])
         for bench in benches:
+            if "command" in bench:
+                continue   # the model bench's decks are checked in test_model
             with self.subTest(bench=bench["name"]):
                 with open(os.path.join(ROOT, bench["deck"])) as handle:
                     self.assertIn("set num_threads=1", handle.read())
 
     def test_row_decks_drive_through_one_kilohm_and_load_two_picofarad(self):
         # body, switch and neutraliser_forms simulate one device, the array or
-        # stand-alone input stages, not the macro
+        # stand-alone input stages, not the macro; the model bench is a command
+        # with decks of its own
         with open(os.path.join(ROOT, "signoff", "tanlix.toml"), "rb") as handle:
             benches = tomllib.load(handle)["bench"]
         shared = {}
@@ -139,7 +142,7 @@ class Decks(unittest.TestCase):
             with open(os.path.join(ROOT, "benches", name)) as handle:
                 shared[name] = handle.read()
         for bench in benches:
-            if bench["name"] in ("body", "switch", "neutraliser_forms"):
+            if bench["name"] in ("body", "switch", "neutraliser_forms") or "command" in bench:
                 continue
             with self.subTest(bench=bench["name"]):
                 with open(os.path.join(ROOT, bench["deck"])) as handle:

@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+"""Model bench: block parameters at the corner, the model in Icarus, and its gain at gain 16 against the circuit."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GAIN = 16
+TAPS = (2, 4, 8, 16)
+SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
+MODEL_SOURCES = ("model/tanlix_model.sv", "model/tanlix_model_tb.sv")
+NGSPICE_SECONDS = 600
+ICARUS_SECONDS = 300
+
+# deck, and the figures that it must print
+DECKS = (
+    ("model_circuit.sp", ("circuit_gain16",)),
+    ("model_core.sp", ("core_transfer", "core_r_ohm")),
+    ("model_string.sp", tuple(f"string_rl{tap}_ohm" for tap in TAPS) + tuple(f"string_pole{tap}_hz" for tap in TAPS)),
+    ("model_ota.sp", ("ota_a0", "ota_fu_hz", "ota_beta16")),
+    ("noise.sp", ("vn_nv",)),
+    ("offset.sp", ("vos_mv",)),
+)
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
+ERROR = re.compile(r"^\s*error\b", re.I)
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
+
+
+class BenchError(Exception):
+    pass
+
+
+# DECKS
+def compose(text, header, netlist, gain=GAIN, root=ROOT):
+    """The deck with the corner's header and cells after its title, and its own includes made absolute."""
+    lines = text.splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
+        raise BenchError("deck has no title line")
+    body = []
+    for line in lines[1:]:
+        match = INCLUDE.match(line.strip())
+        if match and not os.path.isabs(match.group(1)):
+            line = f".include {os.path.join(root, match.group(1))}"
+        body.append(line)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".param gain={gain}"] + body) + "\n"
+
+
+def read_figures(log, names):
+    """The named figures of one log, each printed exactly once as a finite number."""
+    found = {}
+    for line in log.splitlines():
+        if ERROR.match(line):
+            raise BenchError(f"simulator error: {line.strip()}")
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name = match.group(1)
+        if name in found:
+            raise BenchError(f"{name} printed twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"{name} is not a number: {match.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError("not printed: " + ", ".join(missing))
+    return found
+
+
+def simulate(deck, names, folder, header, netlist):
+    with open(os.path.join(ROOT, "benches", deck)) as handle:
+        text = compose(handle.read(), header, netlist)
+    name = os.path.splitext(deck)[0]
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
+                            timeout=NGSPICE_SECONDS)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise BenchError(f"{deck}: ngspice exited with {result.returncode}")
+    try:
+        return read_figures(log, names)
+    except BenchError as error:
+        raise BenchError(f"{deck}: {error}") from None
+
+
+# MODEL PARAMETERS
+def parameters(figures):
+    """The model's parameters from the block figures, checked for sense."""
+    beta = figures["ota_beta16"]
+    if not 0 < beta < 1:
+        raise BenchError(f"feedback share at gain 16 is {beta}, not between 0 and 1")
+    values = {
+        "transfer": figures["core_transfer"],
+        "r_ohm": figures["core_r_ohm"],
+        "rb_ohm": figures["string_rl16_ohm"] * beta / (1 - beta),
+        "a0": figures["ota_a0"],
+        "fu_hz": figures["ota_fu_hz"],
+        "noise_nv": figures["vn_nv"],
+        "offset_mv": figures["vos_mv"],
+    }
+    for tap in TAPS:
+        values[f"rl{tap}_ohm"] = figures[f"string_rl{tap}_ohm"]
+        values[f"fs{tap}_hz"] = figures[f"string_pole{tap}_hz"]
+    for name, value in values.items():
+        if name != "offset_mv" and not value > 0:
+            raise BenchError(f"parameter {name} is {value}, not positive")
+    return values
+
+
+def plusargs(values):
+    return [f"+tanlix_{name}={value:.9g}" for name, value in sorted(values.items())]
+
+
+# ICARUS
+def run_model(folder, arguments):
+    binary = os.path.join(folder, "tanlix_model.vvp")
+    sources = [os.path.join(ROOT, source) for source in MODEL_SOURCES]
+    result = subprocess.run(["iverilog", "-g2012", "-o", binary] + sources, capture_output=True, text=True,
+                            timeout=ICARUS_SECONDS)
+    if result.returncode != 0:
+        raise BenchError("iverilog failed: " + (result.stderr.strip() or result.stdout.strip()))
+    result = subprocess.run(["vvp", "-n", binary] + arguments, cwd=folder, capture_output=True, text=True,
+                            timeout=ICARUS_SECONDS)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, "tanlix_model.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or re.search(r"^(ERROR|FATAL)\b", log, re.M):
+        raise BenchError(f"vvp failed with {result.returncode}")
+    return log
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set; the bench runs under signoff") from None
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(SPICE_INIT) + "\n")
+
+    figures = {}
+    for deck, names in DECKS:
+        figures.update(simulate(deck, names, folder, header, netlist))
+
+    values = parameters(figures)
+    arguments = plusargs(values)
+    with open(os.path.join(folder, "tanlix_model.plusargs"), "w") as handle:
+        handle.write("\n".join(arguments) + "\n")
+
+    log = run_model(folder, ["+test=gain", f"+gain={GAIN}"] + arguments)
+    model_gain = read_figures(log, ("model_gain",))["model_gain"]
+    circuit_gain = figures["circuit_gain16"]
+    print(f"model_gain16 = {model_gain:.6f}")
+    print(f"circuit_gain16 = {circuit_gain:.6f}")
+    print(f"gain_error_pct = {(model_gain / circuit_gain - 1) * 100:.4f}")
+    print(f"model_gain_error_pct = {(model_gain / GAIN - 1) * 100:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"model.py: {error}", file=sys.stderr)
+        sys.exit(1)

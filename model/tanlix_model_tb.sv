@@ -1,0 +1,105 @@
+// Testbench of tanlix_model: DC gain at a gain code, noise records and a sine record.
+`timescale 1ns / 1ps
+
+module tanlix_model_tb;
+
+  localparam real VCM = 1.65;
+  localparam real SAMPLE_NS = 10.0;   // record and averaging interval
+
+  real inp = VCM, inn = VCM, outp, outn;
+  logic [3:0] sel = 4'b0001;
+
+  tanlix_model dut (.inp(inp), .inn(inn), .sel(sel), .outp(outp), .outn(outn));
+
+  // HELPERS
+  function automatic logic [3:0] code(input integer gain);
+    case (gain)
+      2:  return 4'b0001;
+      4:  return 4'b0010;
+      8:  return 4'b0100;
+      16: return 4'b1000;
+      default: $fatal(1, "no gain code for %0d", gain);
+    endcase
+  endfunction
+
+  task automatic drive(input real differential);
+    inp = VCM + 0.5 * differential;
+    inn = VCM - 0.5 * differential;
+  endtask
+
+  task automatic average(input real span_ns, output real mean);
+    integer count;
+    mean = 0.0;
+    for (count = 0; count < span_ns / SAMPLE_NS; count++) begin
+      #(SAMPLE_NS);
+      if (outp != outp || outn != outn) $fatal(1, "output is NaN at %0t", $time);
+      mean += outp - outn;
+    end
+    mean /= count;
+  endtask
+
+  // DC gain from half of the 0.8 V differential full scale either way
+  task automatic measure_gain(input integer gain, output real measured);
+    real half, low, high;
+    half = 0.4 / gain;
+    sel = code(gain);
+    drive(-half);
+    #2000;
+    average(50000.0, low);
+    drive(half);
+    #2000;
+    average(50000.0, high);
+    measured = (high - low) / (2.0 * half);
+  endtask
+
+  task automatic record(input string path, input real span_ns);
+    integer file, count;
+    file = $fopen(path, "w");
+    if (file == 0) $fatal(1, "cannot write %s", path);
+    // both ends of the span, as benches/thd.py integrates over it
+    for (count = 0; count <= span_ns / SAMPLE_NS; count++) begin
+      $fwrite(file, "%.9e %.12e\n", count * SAMPLE_NS * 1.0e-9, outp - outn);
+      #(SAMPLE_NS);
+    end
+    $fclose(file);
+  endtask
+
+  // SINE DRIVE
+  real amplitude = 0.0, frequency_hz = 100.0e3;
+
+  always #1 if (amplitude != 0.0) drive(amplitude * $sin(2.0 * 3.14159265358979 * frequency_hz * $realtime * 1.0e-9));
+
+  // TESTS
+  // +test=gain +gain=N    DC gain at one code
+  // +test=sweep           DC gain at every code, then a zero-input record at each
+  // +test=spectrum        gain 2, 0.8 Vpp differential at 100 kHz, 64 periods
+  string test;
+  integer gain;
+  real measured;
+
+  initial begin
+    if (!$value$plusargs("test=%s", test)) test = "gain";
+    if (!$value$plusargs("gain=%d", gain)) gain = 16;
+    if (test == "gain") begin
+      measure_gain(gain, measured);
+      $display("model_gain = %.6f", measured);
+    end else if (test == "sweep") begin
+      for (gain = 2; gain <= 16; gain *= 2) begin
+        measure_gain(gain, measured);
+        $display("model_gain%0d = %.6f", gain, measured);
+        drive(0.0);
+        #2000;
+        record($sformatf("noise_g%0d.txt", gain), 640000.0);
+      end
+    end else if (test == "spectrum") begin
+      sel = code(2);
+      amplitude = 0.4;
+      #20000;
+      record("spectrum_g2.txt", 640000.0);
+    end else begin
+      $fatal(1, "unknown test %s", test);
+    end
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,242 @@
+import math
+import os
+import random
+import re
+import subprocess
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+CASES = os.path.join(HERE, "cases")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import model  # noqa: E402
+import records  # noqa: E402
+
+
+def read(path):
+    with open(path) as handle:
+        return handle.read()
+
+
+# BLOCK FIGURES OF A CORNER
+BLOCK_FIGURES = {
+    "core_transfer": 1.001, "core_r_ohm": 12e3, "ota_a0": 5000.0, "ota_fu_hz": 30e6, "ota_beta16": 0.25,
+    "vn_nv": 28.0, "vos_mv": -1.5,
+    "string_rl2_ohm": 24e3, "string_rl4_ohm": 48e3, "string_rl8_ohm": 96e3, "string_rl16_ohm": 192e3,
+    "string_pole2_hz": 4e6, "string_pole4_hz": 3.5e6, "string_pole8_hz": 3.5e6, "string_pole16_hz": 5e6,
+}
+
+
+class Compose(unittest.TestCase):
+    def test_header_and_cells_follow_the_title(self):
+        deck = "Some bench\n.include spice/tanlix.sp\nR1 a 0 1k\n.include /abs/drive.inc\n.end\n"
+        lines = model.compose(deck, "/run/header.spice", "/run/cells.spice", gain=16, root="/project").splitlines()
+        self.assertEqual(lines[:4], ["Some bench", ".include /run/header.spice", ".include /run/cells.spice",
+                                     ".param gain=16"])
+        self.assertIn(".include /project/spice/tanlix.sp", lines)
+        self.assertIn(".include /abs/drive.inc", lines)
+        self.assertIn("R1 a 0 1k", lines)
+
+    def test_every_model_deck_composes_with_one_thread(self):
+        for deck, _ in model.DECKS:
+            with self.subTest(deck=deck):
+                text = model.compose(read(os.path.join(ROOT, "benches", deck)), "h", "n")
+                self.assertIn("set num_threads=1", text)
+                for path in re.findall(r"(?m)^\.include (\S+)", text)[2:]:
+                    self.assertTrue(os.path.exists(path), path)
+
+    def test_deck_without_title_fails(self):
+        for deck in ("", ".include spice/tanlix.sp\n.end\n"):
+            with self.subTest(deck=deck):
+                with self.assertRaises(model.BenchError):
+                    model.compose(deck, "h", "n")
+
+
+class ReadFigures(unittest.TestCase):
+    def test_figures_of_a_log(self):
+        figures = model.read_figures(read(os.path.join(CASES, "model_ngspice.log")), ("core_transfer", "core_r_ohm"))
+        self.assertEqual(figures, {"core_transfer": 1.00085, "core_r_ohm": 12259.1})
+
+    def test_missing_figure_fails(self):
+        with self.assertRaisesRegex(model.BenchError, "ota_a0"):
+            model.read_figures(read(os.path.join(CASES, "model_ngspice.log")), ("core_transfer", "ota_a0"))
+
+    def test_garbled_or_unfinite_value_fails(self):
+        for log in ("core_transfer = 1.0x\n", "core_transfer = nan\n", "core_transfer = \n", "core_transfer = inf\n"):
+            with self.subTest(log=log):
+                with self.assertRaises(model.BenchError):
+                    model.read_figures(log, ("core_transfer",))
+
+    def test_simulator_error_fails(self):
+        with self.assertRaisesRegex(model.BenchError, "simulator error"):
+            model.read_figures("core_transfer = 1.0\nError: no such vector\n", ("core_transfer",))
+
+    def test_figure_printed_twice_fails(self):
+        with self.assertRaisesRegex(model.BenchError, "twice"):
+            model.read_figures("core_transfer = 1.0\ncore_transfer = 1.1\n", ("core_transfer",))
+
+
+class Parameters(unittest.TestCase):
+    def test_bleed_from_the_feedback_share(self):
+        # a quarter of the output at the OTA inputs: Rb is a third of RL16
+        values = model.parameters(BLOCK_FIGURES)
+        self.assertAlmostEqual(values["rb_ohm"], 64e3, delta=1e-6)
+        self.assertEqual(values["rl16_ohm"], 192e3)
+        self.assertEqual(values["fs4_hz"], 3.5e6)
+        self.assertEqual(values["offset_mv"], -1.5)
+
+    def test_share_outside_zero_to_one_fails(self):
+        for beta in (0.0, 1.0, 1.5, -1.0):
+            with self.subTest(beta=beta):
+                with self.assertRaises(model.BenchError):
+                    model.parameters(dict(BLOCK_FIGURES, ota_beta16=beta))
+
+    def test_failed_measure_fails(self):
+        # a failed meas leaves the -1 that the decks start from
+        for name in ("ota_fu_hz", "string_pole16_hz", "core_r_ohm"):
+            with self.subTest(name=name):
+                with self.assertRaises(model.BenchError):
+                    model.parameters(dict(BLOCK_FIGURES, **{name: -1.0}))
+
+    def test_plusargs_carry_every_parameter(self):
+        arguments = model.plusargs(model.parameters(BLOCK_FIGURES))
+        self.assertIn("+tanlix_rl16_ohm=192000", arguments)
+        self.assertIn("+tanlix_offset_mv=-1.5", arguments)
+        self.assertEqual(len(arguments), 15)
+
+
+class BenchFailures(unittest.TestCase):
+    def run_bench(self, path):
+        with tempfile.TemporaryDirectory() as folder:
+            for name in ("header.spice", "cells.spice"):
+                open(os.path.join(folder, name), "w").close()
+            environment = dict(os.environ, PATH=path, SIGNOFF_DIR=folder,
+                               SIGNOFF_HEADER=os.path.join(folder, "header.spice"),
+                               SIGNOFF_NETLIST=os.path.join(folder, "cells.spice"))
+            return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "model.py")], env=environment,
+                                  capture_output=True, text=True, timeout=60)
+
+    def test_failed_simulation_exits_non_zero(self):
+        with tempfile.TemporaryDirectory() as tools:
+            os.symlink(os.path.join(CASES, "fake_ngspice"), os.path.join(tools, "ngspice"))
+            result = self.run_bench(tools + os.pathsep + os.environ["PATH"])
+        self.assertEqual(result.returncode, 1)
+        self.assertNotIn("gain_error_pct", result.stdout)
+
+    def test_missing_simulator_exits_non_zero(self):
+        with tempfile.TemporaryDirectory() as tools:
+            result = self.run_bench(tools)
+        self.assertEqual(result.returncode, 1)
+        self.assertNotIn("gain_error_pct", result.stdout)
+
+    def test_outside_signoff_exits_non_zero(self):
+        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+        result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "model.py")], env=environment,
+                                capture_output=True, text=True, timeout=60)
+        self.assertEqual(result.returncode, 1)
+
+
+# THE MODEL IN ICARUS
+class Model(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.binary = os.path.join(cls.folder.name, "decode.vvp")
+        subprocess.run(["iverilog", "-g2012", "-o", cls.binary, os.path.join(ROOT, "model", "tanlix_model.sv"),
+                        os.path.join(CASES, "model_decode_tb.sv")], check=True, capture_output=True)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def run_model(self, *arguments):
+        result = subprocess.run(["vvp", "-n", self.binary, *arguments], capture_output=True, text=True, check=True)
+        return result.stdout
+
+    def gains(self, log):
+        return [(code, float(gain)) for code, gain in re.findall(r"sel=(\w+) gain=(\S+)", log)]
+
+    def test_tap_decode_and_lower_gain_wins(self):
+        expected = [("0000", 2), ("0001", 2), ("0010", 4), ("0100", 8), ("1000", 16), ("1010", 4), ("1100", 8),
+                    ("0011", 2), ("1000", 16)]
+        measured = self.gains(self.run_model())
+        self.assertEqual([code for code, _ in measured], [code for code, _ in expected])
+        for (code, gain), (_, value) in zip(expected, measured):
+            with self.subTest(sel=code):
+                self.assertAlmostEqual(value, gain, delta=1e-4 * gain)
+
+    def test_unknown_select_gives_nan_then_recovers(self):
+        log = self.run_model()
+        self.assertRegex(log, r"unknown outp=nan outn=nan")
+        self.assertAlmostEqual(float(re.search(r"recovered gain=(\S+)", log).group(1)), 16, delta=1e-3)
+
+    def test_offset_is_referred_to_the_input(self):
+        self.assertAlmostEqual(float(re.search(r"offset output=(\S+)", self.run_model()).group(1)), 0, delta=1e-9)
+        log = self.run_model("+tanlix_offset_mv=-10")
+        self.assertAlmostEqual(float(re.search(r"offset output=(\S+)", log).group(1)), -0.16, delta=1e-5)
+
+    def test_plusarg_overrides_a_parameter(self):
+        measured = self.gains(self.run_model("+tanlix_rl16_ohm=8"))
+        self.assertAlmostEqual(measured[4][1], 8, delta=1e-3)
+
+
+# RECORDS
+def uniform(values, step):
+    return [index * step for index in range(len(values))], values
+
+
+class Spectra(unittest.TestCase):
+    def test_fft_matches_the_sum(self):
+        values = [math.sin(0.3 * n) + 0.1 * n for n in range(60)]
+        for k, term in enumerate(records.fft(values)):
+            direct = sum(values[n] * complex(math.cos(2 * math.pi * k * n / 60), -math.sin(2 * math.pi * k * n / 60))
+                         for n in range(60))
+            self.assertAlmostEqual(abs(term - direct), 0, delta=1e-9)
+
+    def test_sine_in_white_noise(self):
+        # 0.8 V at 100 kHz over 8 periods, plus white noise of 1 uV/rtHz
+        step, count = 10e-9, 8000
+        generator = random.Random(5)
+        sigma = 1e-6 / math.sqrt(2 * step)
+        values = [0.8 * math.sin(2 * math.pi * 100e3 * n * step) + generator.gauss(0, sigma) for n in range(count + 1)]
+        figures = records.sine_figures(*uniform(values, step), noise_band=(10e3, 10e6))
+        self.assertAlmostEqual(figures["amplitude_v"], 0.8, delta=1e-3)
+        self.assertAlmostEqual(figures["floor_nv"], 1000, delta=100)
+        self.assertEqual(figures["bins"], count)
+        self.assertAlmostEqual(figures["bin_hz"], 12.5e3)
+
+    def test_noise_floor_and_rms(self):
+        step, count = 10e-9, 4000
+        generator = random.Random(7)
+        sigma = 1e-3
+        values = [0.5 + generator.gauss(0, sigma) for _ in range(count + 1)]
+        figures = records.noise_figures(*uniform(values, step), band=(0, 50e6))
+        self.assertAlmostEqual(figures["rms_mv"], 1.0, delta=0.05)
+        self.assertAlmostEqual(figures["floor_nv"], sigma * math.sqrt(2 * step) * 1e9, delta=0.05 * 141)
+
+    def test_fundamental_off_a_bin_fails(self):
+        values = [math.sin(2 * math.pi * 100e3 * n * 10e-9) for n in range(2501)]
+        with self.assertRaises(ValueError):
+            records.sine_figures(*uniform(values, 10e-9))
+
+    def test_uneven_grid_fails(self):
+        times = [index * 1e-8 for index in range(100)]
+        times[50] += 3e-9
+        with self.assertRaises(ValueError):
+            records.periodic_record(times, [0.0] * 100)
+
+    def test_gains_of_a_sweep(self):
+        log = "model_gain2 = 1.999\nmodel_gain4 = 3.998\nmodel_gain8 = 7.99\nmodel_gain16 = 15.9\n"
+        self.assertEqual(records.read_gains(log), {2: 1.999, 4: 3.998, 8: 7.99, 16: 15.9})
+        for broken in (log.replace("model_gain8 = 7.99\n", ""), log.replace("15.9", "nan")):
+            with self.subTest(log=broken):
+                with self.assertRaises(ValueError):
+                    records.read_gains(broken)
+
+
+if __name__ == "__main__":
+    unittest.main()
