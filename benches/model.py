@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Model bench: block parameters at the corner, the model in Icarus, and its gain at gain 16 against the circuit."""
 
 import math
 import os

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Long records of the real-number model: the gain-code sweep with its noise floor, and the gain-2 spectrum."""
 
 import cmath
 import math
