@@ -133,7 +133,8 @@ class Decks(unittest.TestCase):
 
     def test_row_decks_drive_through_one_kilohm_and_load_two_picofarad(self):
         # body, switch and neutraliser_forms simulate one device, the array or
-        # stand-alone input stages, not the macro
+        # stand-alone input stages, not the macro; the model bench is a command
+        # with decks of its own
         with open(os.path.join(ROOT, "signoff", "tanlix.toml"), "rb") as handle:
             benches = tomllib.load(handle)["bench"]
         for bench in benches:
