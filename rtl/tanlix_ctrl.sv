@@ -11,16 +11,20 @@ module tanlix_ctrl (
   logic [1:0] gain_meta;
   logic [1:0] gain_sync;
   logic [1:0] gain_held;
+  logic [1:0] gain_older;
 
   always_ff @(posedge clk) begin
     reset_sync <= {reset_sync[0], rst_n};
     gain_meta  <= gain;
     gain_sync  <= gain_meta;
     gain_held  <= gain_sync;
+    gain_older <= gain_held;
   end
 
+  // A code is taken once three edges in a row have seen it. A pulse shorter
+  // than two clocks spans two edges at most, so it is never taken.
   wire in_reset = !reset_sync[1];
-  wire gain_stable = gain_sync == gain_held;   // same code on two clocks running
+  wire gain_stable = gain_sync == gain_held && gain_held == gain_older;
 
   // TAP SEQUENCER
   // target only moves while sel is settled on it, so during an overlap the
@@ -29,17 +33,23 @@ module tanlix_ctrl (
   wire  [3:0] wanted = 4'b0001 << target;
 
   // Reset has no asynchronous path into sel, because dropping the taps at
-  // once would open the loop. It goes through the overlap like any change,
-  // and the rule below also clears an unknown sel within two clocks.
+  // once would open the loop. It goes through the overlap like any change.
+  // With several lines high (an overlap, or any state at power-up) it keeps
+  // the lowest of them, which is already closed, and points target at it,
+  // so that a release at any clock finishes on a line that is high.
+  wire [3:0] lowest = sel & (~sel + 4'd1);
+
   always_ff @(posedge clk) begin
     if (in_reset) begin
       if (sel[0]) begin
         sel    <= 4'b0001;
         target <= 2'd0;
-      end else if ($countones(sel) == 2) begin
-        sel <= wanted;                      // finish the change under way
+      end else if ($countones(sel) > 1) begin
+        sel    <= lowest;
+        target <= {lowest[3] | lowest[2], lowest[3] | lowest[1]};
       end else begin
-        sel <= sel | 4'b0001;               // close tap 2 beside the old one
+        sel    <= sel | 4'b0001;            // close tap 2 beside the old one
+        target <= 2'd0;
       end
     end else if (sel == wanted) begin
       if (gain_stable) target <= gain_sync;
