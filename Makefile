@@ -4,7 +4,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 PLOT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tran test unit layout signoff pending crossings series gradient plots clean
+.PHONY: all tran test unit layout signoff pending crossings series gradient plots logic flow clean
 
 all: tran
 
@@ -31,6 +31,17 @@ signoff: layout
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# CONTROL LOGIC
+# MODEL points the bench at another copy of the model while it is developed
+MODEL ?= model/tanlix_model.sv
+
+logic:
+	$(PYTHON) benches/logic/run.py --model $(MODEL)
+
+# stock OpenROAD flow on tanlix_ctrl, everything written under build/flow
+flow:
+	sh flow/run.sh
 
 # RUNS OUTSIDE CI
 # each block's shortest bench at the corners the table leaves out, and the

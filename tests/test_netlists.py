@@ -125,13 +125,15 @@ class Decks(unittest.TestCase):
             with open(os.path.join(ROOT, config), "rb") as handle:
                 benches += tomllib.load(handle).get("bench", [])
         for bench in benches:
+            if "deck" not in bench:
+                continue
             with self.subTest(bench=bench["name"]):
                 with open(os.path.join(ROOT, bench["deck"])) as handle:
                     self.assertIn("set num_threads=1", handle.read())
 
     def test_row_decks_drive_through_one_kilohm_and_load_two_picofarad(self):
         # body, switch and neutraliser_forms simulate one device, the array or
-        # stand-alone input stages, not the macro
+        # stand-alone input stages, not the macro, and command benches have no deck
         with open(os.path.join(ROOT, "signoff", "tanlix.toml"), "rb") as handle:
             benches = tomllib.load(handle)["bench"]
         shared = {}
@@ -139,7 +141,7 @@ class Decks(unittest.TestCase):
             with open(os.path.join(ROOT, "benches", name)) as handle:
                 shared[name] = handle.read()
         for bench in benches:
-            if bench["name"] in ("body", "switch", "neutraliser_forms"):
+            if bench["name"] in ("body", "switch", "neutraliser_forms") or "deck" not in bench:
                 continue
             with self.subTest(bench=bench["name"]):
                 with open(os.path.join(ROOT, bench["deck"])) as handle:

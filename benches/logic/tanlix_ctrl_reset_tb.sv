@@ -1,0 +1,116 @@
+// Reset of tanlix_ctrl from an unknown power-up state and from every known one.
+`timescale 1ns/1ps
+
+module tanlix_ctrl_reset_tb;
+
+  localparam real PERIOD        = 20.0;   // ns, 50 MHz
+  localparam int  SETTLE_CLOCKS = 7;      // pin change to the new line alone
+  localparam int  RESET_CLOCKS  = 6;      // RST_N low to tap 2 alone
+  localparam real VCM           = 1.65;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic [1:0] gain = 2'd2;
+  logic [3:0] sel;
+  logic       checking = 1'b0;
+  logic       counting = 1'b0;
+  real        inp = VCM + 0.005, inn = VCM - 0.005;
+  real        outp, outn;
+  int         failures = 0;
+  int         unknown_outputs = 0;
+  int         states = 0;
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  tanlix_ctrl dut (.clk(clk), .rst_n(rst_n), .gain(gain), .sel(sel));
+
+  tanlix_model model (.inp(inp), .inn(inn), .sel(sel), .outp(outp), .outn(outn));
+
+  tap_monitor monitor (.clk(clk), .enable(checking), .sel(sel));
+
+  task automatic fail(string what);
+    failures++;
+    $display("FAIL at %0.1f ns: %s (sel %b)", $realtime, what, sel);
+  endtask
+
+  function automatic bit unknown_real(real value);
+    return value != value || value > 1.0e30 || value < -1.0e30;
+  endfunction
+
+  // UNKNOWN OUTPUTS
+  // Every unknown bit of sel and every output of the model that is not a
+  // number counts once a clock.
+  always @(negedge clk) begin
+    if (counting) begin
+      for (int line = 0; line < 4; line++)
+        if ($isunknown(sel[line])) unknown_outputs++;
+      if (unknown_real(outp)) unknown_outputs++;
+      if (unknown_real(outn)) unknown_outputs++;
+    end
+  end
+
+  task automatic expect_line(logic [3:0] lines, int clocks, string what);
+    repeat (clocks + 1) begin
+      if (sel === lines) return;
+      @(negedge clk);
+    end
+    if (sel !== lines) fail($sformatf("%s: sel not %b", what, lines));
+  endtask
+
+  // Waits for the first clock edge at which the reset synchroniser is
+  // asserted, and judges sel from that edge on.
+  task automatic judge_from_reset();
+    do @(posedge clk); while (dut.in_reset !== 1'b1);
+    checking = 1'b1;
+  endtask
+
+  initial begin
+    logic [1:0] code;
+
+    // Unknown power-up state, clock running, RST_N low. The unknown lines
+    // clear during reset, so sel is judged once it has acted.
+    repeat (RESET_CLOCKS) @(negedge clk);
+    checking = 1'b1;
+    counting = 1'b1;
+    if (sel !== 4'b0001) fail("power-up: tap 2 alone not selected");
+    repeat (10) @(negedge clk);
+    if (sel !== 4'b0001) fail("power-up: tap 2 not kept");
+    #3.0;
+    rst_n = 1'b1;
+    @(negedge clk);
+    expect_line(4'b0100, SETTLE_CLOCKS + 2, "power-up release at gain 8");
+    repeat (20) @(negedge clk);
+
+    // Every state of the tap lines, target and the reset synchroniser at
+    // power-up. Each is written just after a rising edge, so that the
+    // checker takes it as the state before the first reset clock.
+    for (int state = 0; state < 256; state++) begin
+      @(posedge clk);
+      #2.0;
+      checking = 1'b0;
+      rst_n = 1'b0;
+      code = state % 4;
+      dut.sel        = state[3:0];
+      dut.target     = state[5:4];
+      dut.reset_sync = state[7:6];
+      judge_from_reset();
+      repeat (RESET_CLOCKS) @(negedge clk);
+      if (sel !== 4'b0001)
+        fail($sformatf("state %0d: tap 2 alone not selected", state));
+      gain = code;
+      #7.0;
+      rst_n = 1'b1;
+      @(negedge clk);
+      expect_line(4'b0001 << code, SETTLE_CLOCKS + 2, $sformatf("state %0d: release", state));
+      states++;
+    end
+
+    repeat (4) @(negedge clk);
+    failures += monitor.failures;
+    $display("power_up_states = %0d", states);
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+endmodule
