@@ -27,8 +27,8 @@ module tanlix_ctrl (
   wire gain_stable = gain_sync == gain_held && gain_held == gain_older;
 
   // TAP SEQUENCER
-  // target only moves while sel is settled on it, so during an overlap the
-  // newer tap is always the wanted one.
+  // Outside reset, target only moves while sel is settled on it, so during an
+  // overlap the newer tap is always the wanted one.
   logic [1:0] target;
   wire  [3:0] wanted = 4'b0001 << target;
 
