@@ -35,17 +35,28 @@ class BenchError(Exception):
 
 # DECKS
 def compose(text, header, netlist, gain=GAIN, root=ROOT):
-    """The deck with the corner's header and cells after its title, and its own includes made absolute."""
+    """The deck with the corner's header and cells after its title, and its own includes resolved."""
     lines = text.splitlines()
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
         raise BenchError("deck has no title line")
-    body = []
-    for line in lines[1:]:
-        match = INCLUDE.match(line.strip())
-        if match and not os.path.isabs(match.group(1)):
-            line = f".include {os.path.join(root, match.group(1))}"
-        body.append(line)
+    body = resolve_includes(lines[1:], root)
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".param gain={gain}"] + body) + "\n"
+
+
+def resolve_includes(lines, root):
+    """Bench fixtures are copied in, since ngspice looks for their own includes
+    in the run folder; other relative includes are made absolute."""
+    resolved = []
+    for line in lines:
+        match = INCLUDE.match(line.strip())
+        if not match or os.path.isabs(match.group(1)):
+            resolved.append(line)
+        elif match.group(1).startswith("benches/"):
+            with open(os.path.join(root, match.group(1))) as handle:
+                resolved += resolve_includes(handle.read().splitlines(), root)
+        else:
+            resolved.append(f".include {os.path.join(root, match.group(1))}")
+    return resolved
 
 
 def read_figures(log, names):

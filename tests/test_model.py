@@ -49,6 +49,12 @@ class Compose(unittest.TestCase):
                 for path in re.findall(r"(?m)^\.include (\S+)", text)[2:]:
                     self.assertTrue(os.path.exists(path), path)
 
+    def test_bench_fixtures_are_copied_in_with_their_own_includes(self):
+        text = model.compose(read(os.path.join(ROOT, "benches", "model_circuit.sp")), "h", "n")
+        self.assertNotIn(".include benches/", text)
+        self.assertRegex(text, r"(?m)^ESEL3 sel3 0 vddd 0 ")
+        self.assertRegex(text, r"(?m)^CLOADP outp 0 2p$")
+
     def test_deck_without_title_fails(self):
         for deck in ("", ".include spice/tanlix.sp\n.end\n"):
             with self.subTest(deck=deck):
