@@ -51,9 +51,21 @@ series: layout
 gradient:
 	$(LAYOUT_PYTHON) runs/gradient.py
 
-# the drawn core for the documents (needs klayout.lay)
-plots: layout
+# PLOTS FOR THE DOCUMENTS
+# the drawn core (needs klayout.lay), then the datasheet's curves from the
+# benches at tt; matplotlib lives in a venv of its own under build/
+PLOT_VENV := build/plot-venv
+MATPLOTLIB := matplotlib==3.11.2
+
+plots: layout $(PLOT_VENV)/installed
 	$(PLOT_PYTHON) layout/plot.py build/layout/tanlix_core.gds doc/core_layout.png
+	SIGNOFF=$(SIGNOFF) $(PLOT_VENV)/bin/python doc/plots.py
+
+# the mark is written only after pip succeeds, so a failed install is retried
+$(PLOT_VENV)/installed:
+	$(PYTHON) -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install $(MATPLOTLIB)
+	touch $@
 
 pending:
 	@echo "== signoff/pending"

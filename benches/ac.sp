@@ -26,5 +26,12 @@ let bw_mhz = bw_hz / 1e6
 let peaking_db = peak_db - gain_db
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"
+
+* CURVE FOR THE DATASHEET
+let response_db = vdb(od)
+let response_deg = cph(v(od))*180/pi
+set wr_singlescale
+set wr_vecnames
+wrdata ac_response.txt response_db response_deg
 .endc
 .end

@@ -53,5 +53,10 @@ if (crossover_hz gt 0) and (phase_deg gt -999) and (dc_gain_db gt 0) and (start_
 else
   echo "loop-gain measurement failed or the loop is not negative feedback, no figures printed"
 end
+
+* CURVE FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata dm_loop_gain.txt loop_db loop_deg
 .endc
 .end

@@ -153,5 +153,17 @@ class Decks(unittest.TestCase):
                                 r"(?m)^CLOADN outn 0 2p\b"):
                     self.assertRegex(text, pattern)
 
+    def test_noise_spectrum_measures_the_noise_bench_circuit(self):
+        # the plotted sweep must differ from the noise row's deck only in its title and control block
+        def circuit(name):
+            with open(os.path.join(ROOT, "benches", name)) as handle:
+                text = handle.read()
+            return re.sub(r"(?ms)^\.control\b.*?^\.endc\b", "", text).splitlines()[1:]
+
+        self.assertEqual(circuit("noise_spectrum.sp"), circuit("noise.sp"))
+        with open(os.path.join(ROOT, "benches", "noise_spectrum.sp")) as handle:
+            self.assertRegex(handle.read(), r"(?m)^noise v\(od\) vdif dec ")
+
+
 if __name__ == "__main__":
     unittest.main()

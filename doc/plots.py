@@ -1,0 +1,279 @@
+#!/usr/bin/env python3
+# Draws the datasheet's curves from the benches' own runs at tt. The PNGs it
+# writes are generated from those runs, never edited.
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+import matplotlib
+import matplotlib.ticker
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import thd  # noqa: E402
+
+CONFIG = "signoff/tanlix.toml"
+CORNER = "tt"
+CORNER_LABEL = "tt (3.3 V, 27 C), drawn core extracted"
+OUT = os.path.join("build", "plots")
+DOC = os.path.join(ROOT, "doc")
+SIZE_IN = (6.4, 4.0)
+NOISE_TICKS_NV = [20, 30, 40, 60, 100, 200, 400]
+DPI = 100
+
+# RUNS
+# out folder: benches, gains, figures each run must print
+RUNS = {
+    "response": (["ac"], [2, 4, 8, 16], {"ac": ["bw_mhz", "gain_db"]}),
+    "loop": (["dm_loop"], [2, 16], {"dm_loop": ["pm_deg", "crossover_mhz"]}),
+    "thd": (["thd"], [2], {"thd": ["thd_dbc"]}),
+    "noise": (["noise", "noise_spectrum"], [16], {"noise": ["vn_nv"], "noise_spectrum": ["vn_nv"]}),
+}
+
+FIGURE_LINE = re.compile(r"^(\w+) (\w+) gain=([0-9.]+): (.*)$")
+RUN_FOLDER = re.compile(r"^(\w+?)_gain_([0-9.]+)$")
+
+
+class PlotError(Exception):
+    pass
+
+
+# SIMULATION
+def simulate(name, signoff, jobs):
+    benches, gains, _ = RUNS[name]
+    command = [signoff, "sim", CONFIG, *benches, "--corner", CORNER,
+               "--at", "gain=" + ",".join(str(gain) for gain in gains),
+               "-j", str(jobs), "--out", os.path.join(OUT, name)]
+    print("$ " + " ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    with open(os.path.join(ROOT, OUT, name + ".log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise PlotError(f"signoff sim for {name} exited with {result.returncode}:\n{result.stderr}")
+    return result.stdout
+
+
+def parse_figures(name, text):
+    benches, gains, wanted = RUNS[name]
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if not match or match.group(2) != CORNER:
+            continue
+        values = {}
+        for pair in match.group(4).split(", "):
+            key, _, value = pair.partition("=")
+            try:
+                values[key] = float(value)
+            except ValueError:
+                raise PlotError(f"{name}: unreadable figure {pair!r} in {line!r}")
+        figures[(match.group(1), float(match.group(3)))] = values
+    for bench in benches:
+        for gain in gains:
+            printed = figures.get((bench, float(gain)))
+            if printed is None:
+                raise PlotError(f"{name}: {bench} printed no figures at gain {gain}")
+            for key in wanted[bench]:
+                if key not in printed or not math.isfinite(printed[key]):
+                    raise PlotError(f"{name}: {bench} at gain {gain} printed no {key}")
+    return figures
+
+
+def run_folder(name, bench, gain):
+    parent = os.path.join(ROOT, OUT, name, "spec", bench)
+    if not os.path.isdir(parent):
+        raise PlotError(f"no runs of {bench} in {parent}")
+    for entry in os.listdir(parent):
+        match = RUN_FOLDER.match(entry)
+        if match and match.group(1) == CORNER and float(match.group(2)) == gain:
+            return os.path.join(parent, entry)
+    raise PlotError(f"no run of {bench} at {CORNER}, gain {gain} in {parent}")
+
+
+def read_table(path, columns, least_rows=10):
+    # wrdata with wr_vecnames and wr_singlescale: one header line, then numbers
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise PlotError(str(error))
+    if not lines or lines[0] != columns:
+        raise PlotError(f"{path}: expected columns {columns}, got {lines[0] if lines else 'nothing'}")
+    rows = []
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(columns):
+            raise PlotError(f"{path}:{number}: expected {len(columns)} columns")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise PlotError(f"{path}:{number}: not a number")
+        if not all(math.isfinite(value) for value in row):
+            raise PlotError(f"{path}:{number}: value is not finite")
+        if rows and row[0] <= rows[-1][0]:
+            raise PlotError(f"{path}:{number}: the sweep does not increase")
+        rows.append(row)
+    if len(rows) < least_rows:
+        raise PlotError(f"{path}: only {len(rows)} rows")
+    return np.array(rows).T
+
+
+# PLOTS
+def new_figure(rows=1):
+    figure, axes = plt.subplots(rows, 1, figsize=SIZE_IN, dpi=DPI, sharex=True, squeeze=False)
+    return figure, [row[0] for row in axes]
+
+
+def save(figure, name):
+    path = os.path.join(DOC, name)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI, metadata={"Software": None})
+    plt.close(figure)
+    size = os.path.getsize(path)
+    if size > 100_000:
+        raise PlotError(f"{path} is {size} bytes, over 100 kB")
+    print(f"wrote {os.path.relpath(path, ROOT)}, {size} bytes")
+
+
+def plot_response(figures):
+    figure, (magnitude, phase) = new_figure(2)
+    for gain in RUNS["response"][1]:
+        frequency, response_db, response_deg = read_table(
+            os.path.join(run_folder("response", "ac", gain), "ac_response.txt"),
+            ["frequency", "response_db", "response_deg"])
+        bandwidth = figures[("ac", float(gain))]["bw_mhz"]
+        label = f"gain {gain}, -3 dB at {bandwidth:.2f} MHz"
+        magnitude.semilogx(frequency, response_db, label=label)
+        phase.semilogx(frequency, response_deg)
+    magnitude.set_ylabel("magnitude (dB)")
+    magnitude.set_ylim(-20, 30)
+    magnitude.legend(fontsize=7, loc="lower left")
+    magnitude.set_title(f"Closed-loop response, OUTP - OUTN over INP - INN, {CORNER_LABEL}", fontsize=8)
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    for axes in (magnitude, phase):
+        axes.grid(True, which="both", linewidth=0.3)
+    save(figure, "closed_loop_response.png")
+
+
+def plot_loop(figures):
+    figure, (magnitude, phase) = new_figure(2)
+    for gain in RUNS["loop"][1]:
+        frequency, loop_db, loop_deg = read_table(
+            os.path.join(run_folder("loop", "dm_loop", gain), "dm_loop_gain.txt"),
+            ["frequency", "loop_db", "loop_deg"])
+        printed = figures[("dm_loop", float(gain))]
+        label = f"gain {gain}, {printed['pm_deg']:.1f} deg at {printed['crossover_mhz']:.1f} MHz"
+        line, = magnitude.semilogx(frequency, loop_db, label=label)
+        phase.semilogx(frequency, loop_deg, color=line.get_color())
+        phase.plot(printed["crossover_mhz"] * 1e6, printed["pm_deg"] - 180, "o", color=line.get_color(),
+                   markersize=4)
+    magnitude.axhline(0, color="black", linewidth=0.6)
+    magnitude.set_ylabel("loop gain (dB)")
+    magnitude.legend(fontsize=7, loc="lower left", title="phase margin", title_fontsize=7)
+    magnitude.set_title(f"Differential loop gain by Tian's method, {CORNER_LABEL}", fontsize=8)
+    phase.axhline(-180, color="black", linewidth=0.6)
+    phase.set_ylabel("loop phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    for axes in (magnitude, phase):
+        axes.grid(True, which="both", linewidth=0.3)
+    save(figure, "loop_gain.png")
+
+
+def plot_thd(figures):
+    path = os.path.join(run_folder("thd", "thd", 2), "thd_wave.txt")
+    try:
+        times, values = thd.read_wave(path)
+    except (OSError, ValueError) as error:
+        raise PlotError(str(error))
+    distortion = thd.thd_dbc(times, values)
+    printed = figures[("thd", 2.0)]["thd_dbc"]
+    if abs(distortion - printed) > 0.01:
+        raise PlotError(f"THD from {path} is {distortion:.2f} dBc, the run printed {printed:.2f} dBc")
+
+    # The record spans whole periods on a uniform grid, so its last point is
+    # the first of the next period and is dropped before the transform.
+    samples = np.array(values[:-1])
+    step = (times[-1] - times[0]) / len(samples)
+    if max(abs(b - a - step) for a, b in zip(times, times[1:])) > 1e-3 * step:
+        raise PlotError(f"{path}: the time grid is not uniform")
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) * 2 / len(samples)
+    frequency = np.fft.rfftfreq(len(samples), step)
+    fundamental = int(round(thd.FUNDAMENTAL_HZ / frequency[1]))
+    level_dbc = 20 * np.log10(np.maximum(spectrum, 1e-30) / spectrum[fundamental])
+
+    shown = frequency <= (thd.HARMONICS + 2) * thd.FUNDAMENTAL_HZ
+    figure, (axes,) = new_figure(1)
+    axes.vlines(frequency[shown] / 1e3, -160, np.maximum(level_dbc[shown], -160), linewidth=1.0)
+    for order in range(2, thd.HARMONICS + 2):
+        axes.annotate(str(order), (order * thd.FUNDAMENTAL_HZ / 1e3, level_dbc[order * fundamental]),
+                      textcoords="offset points", xytext=(0, 3), ha="center", fontsize=6)
+    axes.set_ylim(-160, 10)
+    axes.set_xlabel("frequency (kHz)")
+    axes.set_ylabel("level (dBc)")
+    axes.set_title(f"Output spectrum at gain 2, 0.8 Vpp differential at 100 kHz, THD {distortion:.1f} dBc,\n"
+                   f"{CORNER_LABEL}, four periods after 20 us", fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    save(figure, "thd_spectrum_g2.png")
+
+
+def plot_noise(figures):
+    frequency, density = read_table(
+        os.path.join(run_folder("noise", "noise_spectrum", 16), "noise_spectrum.txt"),
+        ["frequency", "inoise_spectrum"])
+    swept = figures[("noise_spectrum", 16.0)]["vn_nv"]
+    single = figures[("noise", 16.0)]["vn_nv"]
+    if abs(swept - single) > 1e-3 * single:
+        raise PlotError(f"the sweep gives {swept} nV/rtHz at 100 kHz, the noise bench {single}")
+    figure, (axes,) = new_figure(1)
+    axes.loglog(frequency, density * 1e9, label="input-referred noise, source resistors excluded")
+    axes.plot(100e3, single, "o", markersize=4, label=f"100 kHz, noise bench: {single:.1f} nV/rtHz")
+    axes.axhline(60, color="red", linewidth=0.8, linestyle="--", label="limit at 100 kHz, 60 nV/rtHz")
+    axes.axhline(40, color="orange", linewidth=0.8, linestyle=":", label="stretch limit at 100 kHz, 40 nV/rtHz")
+    axes.set_yticks(NOISE_TICKS_NV)
+    axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("noise density (nV/rtHz)")
+    axes.set_title(f"Input-referred noise density at gain 16, from .noise, {CORNER_LABEL}", fontsize=8)
+    axes.legend(fontsize=7)
+    axes.grid(True, which="both", linewidth=0.3)
+    save(figure, "noise_density_g16.png")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--reuse", action="store_true", help="plot from the runs already in build/plots")
+    parser.add_argument("-j", "--jobs", type=int, default=2)
+    arguments = parser.parse_args()
+    signoff = os.environ.get("SIGNOFF", "signoff")
+
+    os.makedirs(os.path.join(ROOT, OUT), exist_ok=True)
+    figures = {}
+    for name in RUNS:
+        if arguments.reuse:
+            with open(os.path.join(ROOT, OUT, name + ".log")) as handle:
+                text = handle.read()
+        else:
+            text = simulate(name, signoff, arguments.jobs)
+        figures.update(parse_figures(name, text))
+
+    plot_response(figures)
+    plot_loop(figures)
+    plot_thd(figures)
+    plot_noise(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (PlotError, OSError) as error:
+        print(f"plots.py: {error}", file=sys.stderr)
+        sys.exit(1)
