@@ -149,12 +149,13 @@ def view_text(spec, entries, drawn):
 
 
 def table(rows, values, drawn, run):
-    lines = ["| Row | Limit | Typical at tt | Worst | Worst at | View | Run |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Measures | Limit | Typical at tt | Worst | Worst at | View | Run |",
+             "|---|---|---|---|---|---|---|---|"]
     for spec in rows:
         entries = values.get(spec["name"])
         if not entries:
-            cells = [f"`{spec['name']}`", limit_text(spec), NOT_RUN, NOT_RUN, "", "", ""]
+            planned = BENCH_VIEWS.get(spec["figure"].split(".")[0], "")
+            cells = [f"`{spec['name']}`", spec.get("about", ""), limit_text(spec), NOT_RUN, NOT_RUN, "", planned, ""]
         else:
             unit = f" {spec['unit']}" if spec.get("unit") else ""
             low = worst(spec, entries)
@@ -165,7 +166,7 @@ def table(rows, values, drawn, run):
                 tt_text = number(tt[0]) + unit
                 if len({entry[1] for entry in entries if entry[1].split()[0] == "tt"}) > 1:
                     tt_text += f" ({where_text(tt[1]).partition(' (')[2].rstrip(')')})"
-            cells = [f"`{spec['name']}`", limit_text(spec), tt_text,
+            cells = [f"`{spec['name']}`", spec.get("about", ""), limit_text(spec), tt_text,
                      number(low[0]) + unit, where_text(low[1]), view_text(spec, entries, drawn), run]
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)

@@ -38,16 +38,16 @@ class KnownFigures(unittest.TestCase):
         for values in ("datasheet_values.csv", "datasheet_values_reversed.csv"):
             with self.subTest(values=values):
                 rows = self.check(values)
-                # limit, typical at tt, worst, where, view, run
-                self.assertEqual(rows["gain_error"][1:], ["-1 to 1 %", "0.2 %", "-0.7 %", "ss_cold (gain 16)",
+                # about, limit, typical at tt, worst, where, view, run
+                self.assertEqual(rows["gain_error"][1:], ["DC gain error", "-1 to 1 %", "0.2 %", "-0.7 %", "ss_cold (gain 16)",
                                                           "extracted core", "test run"])
-                self.assertEqual(rows["noise"][2:5], ["30 nV/rtHz", "45 nV/rtHz", "ss_hot (gain 16)"])
-                self.assertEqual(rows["bandwidth"][2:5], ["4.5 MHz", "2.5 MHz", "ss_hot (gain 16)"])
-                self.assertEqual(rows["core_transfer"][2:5], ["1.002", "1.008", "ss_cold (gain 16)"])
+                self.assertEqual(rows["noise"][3:6], ["30 nV/rtHz", "45 nV/rtHz", "ss_hot (gain 16)"])
+                self.assertEqual(rows["bandwidth"][3:6], ["4.5 MHz", "2.5 MHz", "ss_hot (gain 16)"])
+                self.assertEqual(rows["core_transfer"][3:6], ["1.002", "1.008", "ss_cold (gain 16)"])
 
     def test_row_with_no_figures_is_not_run(self):
         rows = self.check("datasheet_values.csv")
-        self.assertEqual(rows["model_agreement"][1:4], ["-0.5 to 0.5 %", "not run yet", "not run yet"])
+        self.assertEqual(rows["model_agreement"][2:], ["-0.5 to 0.5 %", "not run yet", "not run yet", "", "model", ""])
 
     def test_worst_is_nearest_a_limit(self):
         spec = {"name": "transfer", "min": 0.99, "max": 1.01}

@@ -7,6 +7,7 @@ figure = "dc.gain_error_pct"
 min = -1.0
 max = 1.0
 unit = "%"
+about = "DC gain error"
 
 [[spec]]
 name = "noise"

@@ -1,0 +1,170 @@
+# Tanlix datasheet
+
+Tanlix is a differential programmable-gain front end on SKY130 that sits between the analog pins of a microcontroller and its SAR ADC. It runs from a 3.0 to 3.6 V analog supply on g5v0d10v5 devices over -40 to 85 C and drives the ADC's sampling capacitors directly. The gain is 2, 4, 8 or 16 and is set by a ratio of resistor piece counts alone, so it needs no trim. The main figure is gain accuracy at gain 16 within 1 % before trim.
+
+## How it works
+
+The input stage turns the differential input into a current Vin/R through one res_high_po resistor R. A fully differential transimpedance stage (a two-stage Miller OTA with a switched feedback string) turns that current back into a voltage, so the gain is RL/R.
+
+- Each side of the input stage is a local loop. An input device and a replica device share one source node, so both see the same Vsb. A shunt device at the bottom of R moves until the replica carries the input device's current, and a PMOS level shifter copies the replica's gate onto R. The voltage across R is then the input voltage with no 1/gm or body-effect term, and the current into the summing nodes (SUMP, SUMN) is the current through R.
+- R and the feedback string are built from one half-length res_high_po piece. R is two pieces a side and each side of the string has 32, with taps after 4, 8, 16 and 32 pieces. Each piece's head resistance is included, so RL/R stays an exact ratio of piece counts.
+- A resistive-sensing common-mode loop holds OUTP and OUTN at VCM.
+- IREF sets the currents that flow through transistors alone. Every current whose I R drop sets a headroom is a copy of the current of VCM across 22 pieces of the same resistor, so those drops hold over IREF and the resistor corner.
+- tanlix_ctrl, a small synchronous block in the VDDD domain, turns the GAIN pins into the one-hot tap lines SEL[3:0] and changes taps make-before-break.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDDA, VSSA | supply | 3.0 to 3.6 V | analog supply and ground |
+| VDDD | supply | 1.62 to 1.98 V | supply of tanlix_ctrl and of the level shifters' inputs |
+| INP, INN | analog input | 1.65 V common mode | differential signal |
+| OUTP, OUTN | analog output | 1.65 V common mode | differential output, to the ADC's sampling capacitors |
+| VCM | analog input | 1.65 V | output common-mode reference |
+| IREF | analog input | 20 uA into the pin | bias reference current |
+| GAIN[1:0] | digital input | VDDD | gain code (table below), asynchronous to CLK |
+| CLK | digital input | VDDD | clock of tanlix_ctrl |
+| RST_N | digital input | VDDD | reset, active low, asynchronous to CLK, sets gain 2 |
+
+Without tanlix_ctrl the analog block takes the tap lines SEL0 to SEL3 directly at VDDD level. Every bench of the run quoted below drives SEL0 to SEL3 from static sources, because tanlix_ctrl is not yet part of the simulated circuit.
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit | Note |
+|---|---|---|---|---|---|
+| VDDA | 3.0 | 3.3 | 3.6 | V | |
+| VDDD | 1.62 | 1.8 | 1.98 | V | |
+| Temperature | -40 | 27 | 85 | C | |
+| IREF | 16 | 20 | 24 | uA | gain and THD rows are also run at 16 and 24 uA |
+| VCM, input common mode | | 1.65 | | V | |
+| Source resistance, each input | | 1 | | kOhm | every bench |
+| Load, each output | | 2 | | pF | ADC sampling capacitor, every bench |
+| Differential output swing | | | 1.6 | Vpp | largest swing the rows check (THD and saturation rows at gain 2, 0.8 Vpp in) |
+
+Every row is judged at four corners. Resistors and capacitors follow the devices.
+
+| Corner | Devices | VDDA | VDDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|---|
+| tt | tt | 3.3 V | 1.8 V | 27 C | typical |
+| ss_cold | ss | 3.0 V | 1.62 V | -40 C | high |
+| ss_hot | ss | 3.0 V | 1.62 V | 85 C | high |
+| ff_cold | ff | 3.6 V | 1.98 V | -40 C | low |
+
+## Gain setting
+
+| GAIN[1:0] | SEL[3:0] | Gain | Tap closed on each side | RL over R, in pieces |
+|---|---|---|---|---|
+| 00 | 0001 | 2 | after 4 pieces | 8 / 4 |
+| 01 | 0010 | 4 | after 8 pieces | 16 / 4 |
+| 10 | 0100 | 8 | after 16 pieces | 32 / 4 |
+| 11 | 1000 | 16 | after 32 pieces | 64 / 4 |
+
+In the analog block, SEL0 drives nothing. The gain-2 tap closes whenever SEL1 to SEL3 are all low, which also covers VDDD being absent. If two SEL lines are high, both taps close and the lower gain wins, so the feedback loop is never open.
+
+tanlix_ctrl passes GAIN through a two-flop synchroniser and accepts a new code only when it has been the same on two successive clocks. It then closes the new tap one clock before it opens the old one. Read from the RTL, the new tap closes on the fifth rising edge of CLK after GAIN changes and the old tap opens on the sixth, so two taps are closed for one clock and never none. RST_N is synchronised over two clocks and goes through the same overlap to gain 2, because opening the taps at once would open the loop. Both gain changes and reset therefore need CLK running. The same sequence clears an unknown SEL state at power-up while RST_N is held low. The logic bench and the reset test that check this sequence are not run yet (see the last section).
+
+A transient that changes the gain while the input runs is being added as a row of its own and has no figure yet.
+
+## Results
+
+Every figure in this table comes from `signoff run signoff/tanlix.toml` of 2026-12-24 at commit 5efcab8, named 5efcab8 in the Run column. The table is generated by doc/datasheet_table.py from that run's spec/values.csv, and is made again from a later run the same way:
+
+```
+python3 doc/datasheet_table.py build/signoff/tanlix/spec/values.csv --run 5efcab8
+```
+
+"Typical at tt" is the figure at tt, and where a row runs at several settings it is the one nearest a limit, with its setting in parentheses. "Worst" is the figure nearest a limit over every corner and setting. Every row of that run simulated the whole circuit with the drawn core extracted by Magic (capacitance only) inside the schematic of the other blocks, with estimated loads on the wires between blocks. The View column calls this "extracted core", and signoff prints it as "met on the schematic" because those blocks are not drawn. Mismatch rows use fixed-seed samples. Rows marked "not run yet" belong to parts that are being added (the real-number model, tanlix_ctrl's logic bench and reset test, and its OpenROAD flow), and their figures will come from a later run.
+
+| Row | Measures | Limit | Typical at tt | Worst | Worst at | View | Run |
+|---|---|---|---|---|---|---|---|
+| `gain_error_g16` | DC gain error at gain 16 before trim, on the extracted core | -1 to 1 % | 0.025971 % | 0.044057 % | ff_cold (gain 16) | extracted core | 5efcab8 |
+| `gain_error_g16_mismatch` | the same gain error over fixed-seed mismatch samples at every corner, 3 sigma about the mean | -1 to 1 %, 3 sigma of 10 samples | 0.34367 % | 0.36246 % | ff_cold (gain 16) | extracted core | 5efcab8 |
+| `thd_g2` | THD at gain 2, 0.8 Vpp differential input at 100 kHz | at most -60 dBc | -80.76 dBc | -78.31 dBc | ss_hot (gain 2) | extracted core | 5efcab8 |
+| `thd_g2_stretch` | stretch goal for the same THD | at most -70 dBc (stretch) | -80.76 dBc | -78.31 dBc | ss_hot (gain 2) | extracted core | 5efcab8 |
+| `noise_g16` | input-referred noise density at 100 kHz, source resistors excluded, from .noise | at most 60 nV/rtHz | 28.066 nV/rtHz | 31.792 nV/rtHz | ss_hot (gain 16) | extracted core | 5efcab8 |
+| `noise_g16_stretch` | stretch goal for the same noise | at most 40 nV/rtHz (stretch) | 28.066 nV/rtHz | 31.792 nV/rtHz | ss_hot (gain 16) | extracted core | 5efcab8 |
+| `bandwidth_g16` | -3 dB bandwidth at gain 16, on the extracted core | at least 2 MHz | 4.8239 MHz | 3.5237 MHz | ss_hot (gain 16) | extracted core | 5efcab8 |
+| `offset` | input-referred offset before trim, 3 sigma about the mean over fixed-seed mismatch samples at every corner | -12 to 12 mV, 3 sigma of 30 samples | -7.8073 mV (gain 2) | -7.8445 mV | ss_hot (gain 2) | extracted core | 5efcab8 |
+| `pm_differential` | phase margin of the differential loop at every gain setting | at least 55 deg | 75.162 deg (gain 16) | 72.423 deg | ff_cold (gain 8) | extracted core | 5efcab8 |
+| `pm_common_mode` | phase margin of the common-mode feedback loop | at least 55 deg | 63.948 deg (gain 2) | 60.843 deg | ff_cold (gain 2) | extracted core | 5efcab8 |
+| `pm_core_loop` | phase margin of the input stage's local loop, the worse of the two sides | at least 55 deg | 71.432 deg (gain 2) | 68.897 deg | ff_cold (gain 2) | extracted core | 5efcab8 |
+| `power` | supply power at 3.3 V, typical | at most 5 mW | 3.2981 mW | 3.2981 mW | tt | extracted core | 5efcab8 |
+| `function_typical` | whole circuit in transient: output amplitude against the selected gain | -2 to 2 % | -0.0098191 % (gain 2) | -0.0098191 % | tt (gain 2) | extracted core | 5efcab8 |
+| `function` | whole circuit in transient at every corner | -2 to 2 % | -0.0098191 % (gain 2) | -0.073421 % | ss_hot (gain 4) | extracted core | 5efcab8 |
+| `startup` | output common mode against 1.65 V, 20 us after the later supply is up, with VDDD 20 us before or after VDDA | -25 to 25 mV | 0.56222 mV (vddd_delay_us -20) | 2.5313 mV | ss_cold (vddd_delay_us -20) | extracted core | 5efcab8 |
+| `startup_gain` | gain at gain 16 from a small input step 20 us after the later supply is up, either supply first, so that a dead circuit fails | -5 to 5 % | 0.026059 % (vddd_delay_us 20) | 0.044847 % | ff_cold (vddd_delay_us -20) | extracted core | 5efcab8 |
+| `no_latch` | differential output 10 us after a +1 V differential overload minus the same after a -1 V overload, inputs back at common mode, so offset cancels and a latch shows | -50 to 50 mV | -7.1332e-06 mV | -1.6557e-05 mV | ff_cold (gain 16) | extracted core | 5efcab8 |
+| `no_latch_recovery_gain` | gain at gain 16 from a small input step 10 us after each overload, the worse of the two, so that a latched, dead or unbiased circuit fails | -5 to 5 % | 0.025953 % | 0.044336 % | ff_cold (gain 16) | extracted core | 5efcab8 |
+| `no_latch_mismatch` | the same recovery over fixed-seed mismatch samples, every sample holding | -50 to 50 mV, every one of 10 samples | not run at tt | -1.6539e-05 mV | ff_cold (gain 16, sample 9) | extracted core | 5efcab8 |
+| `model_agreement` | gain at gain 16 of the real-number model, built from block simulations, against the transistor circuit | -0.5 to 0.5 % | not run yet | not run yet |  | model |  |
+| `logic_bench` | self-checking control-logic bench around the model | at most 0 | not run yet | not run yet |  | RTL |  |
+| `logic_reset` | outputs that are unknown after reset | at most 0 | not run yet | not run yet |  | RTL |  |
+| `flow_routing` | detailed-routing violations of the control logic | at most 0 | not run yet | not run yet |  | routed logic |  |
+| `flow_setup_slow` | worst setup slack at the slow corner with a 5% derate | at least 0 ns | not run yet | not run yet |  | routed logic |  |
+| `flow_hold_slow` | worst hold slack at the slow corner with a 5% derate | at least 0 ns | not run yet | not run yet |  | routed logic |  |
+| `flow_setup_fast` | worst setup slack at the fast corner with a 5% derate | at least 0 ns | not run yet | not run yet |  | routed logic |  |
+| `flow_hold_fast` | worst hold slack at the fast corner with a 5% derate | at least 0 ns | not run yet | not run yet |  | routed logic |  |
+| `core_transfer` | voltage across R over the differential input, so that body effect and the input devices' gds stay out of the gain | 0.99 to 1.01 | 1.0009 | 1.0009 | ff_cold (gain 16) | extracted core | 5efcab8 |
+| `gain_error_g2_to_g8` | DC gain error at the other three gains, held to the gain-16 limit | -1 to 1 % | 0.041038 % (gain 4) | 0.05555 % | ff_cold (gain 4) | extracted core | 5efcab8 |
+| `gain_error_g16_iref_low` | DC gain error at gain 16 with IREF at 16 uA, 20 % low | -1 to 1 % | 0.031019 % | 0.045754 % | ff_cold (gain 16) | extracted core | 5efcab8 |
+| `gain_error_g16_iref_high` | DC gain error at gain 16 with IREF at 24 uA, 20 % high | -1 to 1 % | 0.019495 % | 0.041443 % | ff_cold (gain 16) | extracted core | 5efcab8 |
+| `thd_g2_iref_low` | THD at gain 2 with IREF at 16 uA | at most -60 dBc | -78.41 dBc | -76.23 dBc | ss_hot (gain 2) | extracted core | 5efcab8 |
+| `thd_g2_iref_high` | THD at gain 2 with IREF at 24 uA | at most -60 dBc | -82.28 dBc | -79.66 dBc | ss_hot (gain 2) | extracted core | 5efcab8 |
+| `saturation_margin` | worst Vds - Vdsat over the devices on the signal path, at zero input and at both gain-2 full-scale peaks | at least 50 mV | 119.44 mV | 73.537 mV | ss_cold (gain 2) | extracted core | 5efcab8 |
+| `pm_ota_booster` | phase margin of the regulated-cascode booster under the OTA's first-stage tail | at least 55 deg | 62.952 deg | 62.324 deg | ff_cold | extracted core | 5efcab8 |
+| `pm_vref_loop` | phase margin of the loop that holds the reference string at VCM | at least 55 deg | 81.837 deg | 79.714 deg | ss_cold | extracted core | 5efcab8 |
+
+Every row with a figure was met. The own rows (from core_transfer down) are the project's additions to the specification: the input stage's transfer, gain error at the other gains and at IREF 20 % off, THD at IREF 20 % off, the saturation margin of the signal path and the margins of the two inner loops.
+
+## Curves
+
+The curves are drawn by doc/plots.py (`make plots`) from the benches of the rows, run at tt with `signoff sim signoff/tanlix.toml BENCH --corner tt`, on the same extracted core. Where the run above has the same figure at tt, the two are equal.
+
+![Closed-loop response at the four gains](closed_loop_response.png)
+
+At tt the closed-loop response is within 0.15 dB of its low-frequency gain up to 500 kHz at every gain. At tt the -3 dB bandwidth is 4.40, 3.42, 3.44 and 4.82 MHz at gains 2, 4, 8 and 16, with no peaking (ac bench).
+
+![Differential loop gain at gains 2 and 16](loop_gain.png)
+
+The differential loop crosses over at 22.1 MHz with 77.3 deg of margin at gain 2 and at 8.7 MHz with 75.2 deg at gain 16 (dm_loop bench, Tian's method at the OTA inputs).
+
+![Output spectrum at gain 2](thd_spectrum_g2.png)
+
+At gain 2 with 0.8 Vpp at 100 kHz, the third harmonic dominates and THD is -80.8 dBc (thd bench, four periods after 20 us of settling). Even harmonics stay below -120 dBc, as expected of a fully differential circuit.
+
+![Input-referred noise density at gain 16](noise_density_g16.png)
+
+The input-referred noise at gain 16 is 28.1 nV/rtHz at 100 kHz, where the row judges it. Flicker noise dominates below a few tens of kHz: the density is 145 nV/rtHz at 1 kHz, 55.5 nV/rtHz at 10 kHz and 22.2 nV/rtHz at 1 MHz (noise_spectrum, the noise bench's circuit swept from 100 Hz to 10 MHz). Note that a design that filters or averages below 10 kHz will see more than the 100 kHz figure suggests.
+
+## Start-up and overload
+
+Either supply may come first. The start-up rows ramp VDDA and VDDD 20 us apart in either order. 20 us after the later supply, the output common mode is within 2.6 mV of 1.65 V and a small input step sees the selected gain within 0.045 % at every corner (startup and startup_gain above). With VDDA up and VDDD absent the macro runs at gain 2. The design review (section Runs outside CI) records the same start-up with VDDD at 1.62 V and VDDA at 3.6 V at -40 C: 1.82 mV and 0.044 %.
+
+An overload of +1 V or -1 V differential at gain 16 for 10 us leaves no trace. 10 us after the input returns to common mode, the outputs after the two overloads agree within 1.7e-5 mV, and a 10 mV step then sees the gain within 0.045 % (no_latch rows above). The outputs also agree within 1.7e-5 mV over 10 mismatch samples at ff_cold. The design review (section Runs outside CI) records a slow ramp at ff_cold to -1.2 V, +1.2 V and back with 0.74 mV of output hysteresis at gain 16 and no latch.
+
+## Layout
+
+The core (tanlix_core: input and replica devices, cascodes, shunts, level shifters and the pieces of R and the feeds) is drawn, common-centroid, with both sides interleaved about one centre and dummies at every row end. It measures 87.5 by 220.5 um, and `signoff run signoff/core.toml` gives an area of 19,843 um2 (tanlix_core.area_um2), zero DRC errors in Magic and the PDK's KLayout deck, and an LVS match.
+
+![Drawn core](core_layout.png)
+
+The mirror loads and compensation of each side (tanlix_core_load), the bias, the OTA, the common-mode loop, the feedback array and tanlix_ctrl are not drawn. Their size is not known yet. The wire loads between blocks in the simulated circuit are estimated for a 300 by 200 um floorplan.
+
+## What is not met, and what is open
+
+The specification asks for a particular input stage: each input device split in two, a cross-coupled pair fed from the halves whose negative gm cancels the finite gm, and diode-connected devices for body-effect compensation. We did not build that form. We simulated three forms of it, reconstructed from the text of the Calvo letter ("Highly-accurate low-voltage source-degenerated-based V-I converter using positive feedback", section "V-I converter architecture"), at the four corners (neutraliser_forms bench, design review section "The specified input stage, three recorded attempts"):
+
+- The direct form delivers at best 0.955 to 1.027 of the current of R, which would leave up to 4.5 % of gain error at gain 16 against the 1 % row.
+- Crossing the halves to the other side, as the letter's text describes, delivers only a third of the current of R.
+- A folded cross-quad puts the input across R within 1.1 %, but delivers 7 to 18 % too much current and latches at large inputs with the ratios of the text (757 to 1040 mV of hysteresis).
+
+The reason is that R between the input devices' source nodes keeps the body effect in the gain, and a neutraliser cancels only the 1/gm terms. The built input stage keeps the letter's shared-source body compensation and replaces the neutraliser by the replica loop, whose accuracy rests on loop gain. This departure stays on the pending list as core_neutraliser_form until the specification is changed or a specified form meets the rows.
+
+The following parts are open and have no figures yet:
+
+- the real-number SystemVerilog model and its agreement row (model_agreement), and the planted circuit fault that must move one of its figures,
+- tanlix_ctrl in the simulated circuit, its self-checking logic bench and reset test (logic_bench, logic_reset), its OpenROAD flow (flow_routing and the four slack rows) and its planted logic fault,
+- the transient that changes the gain while the input runs, and the function rows driven through tanlix_ctrl, which will also check make-before-break at every change to and from gain 2,
+- the layout of every block other than the core, so that no row is yet judged on a fully extracted circuit.
+
+Until these close, `signoff run` ends SIGNOFF OPEN and no release is cut.
