@@ -161,6 +161,18 @@ class Decks(unittest.TestCase):
                 self.assertNotRegex(text, r"(?m)^ESEL")
 
 
+    def test_noise_spectrum_measures_the_noise_bench_circuit(self):
+        # the plotted sweep must differ from the noise row's deck only in its title and control block
+        def circuit(name):
+            with open(os.path.join(ROOT, "benches", name)) as handle:
+                text = handle.read()
+            return re.sub(r"(?ms)^\.control\b.*?^\.endc\b", "", text).splitlines()[1:]
+
+        self.assertEqual(circuit("noise_spectrum.sp"), circuit("noise.sp"))
+        with open(os.path.join(ROOT, "benches", "noise_spectrum.sp")) as handle:
+            self.assertRegex(handle.read(), r"(?m)^noise v\(od\) vdif dec ")
+
+
 def with_bench_includes(path):
     """A deck's text followed by every file of benches/ that it includes."""
     with open(os.path.join(ROOT, path)) as handle:
