@@ -134,8 +134,13 @@ Findings
        output.
      - Mismatch rows at every corner. no_latch takes the difference of the
        two recoveries.
-     - signoff run, gain_error_g16_mismatch -0.33 to 0.36 % (10 samples),
-       offset -7.84 to 7.67 mV (30 samples). Met. The fixed-seed draws
+     - signoff run, gain_error_g16_mismatch -0.36 to 0.43 % (10 samples),
+       offset -7.85 to 7.68 mV (30 samples). Met. The gain row read -0.33
+       to 0.36 % before the SEL0 level shifter was added. With 30 samples
+       at tt (sim dc) the sigma is 0.152 % with the former array and
+       0.167 % with the new one, a difference within the 13 % standard
+       error of a 30-sample sigma, so it is the draws that moved. The
+       fixed-seed draws
        follow the netlist's device order: at tt and gain 2, the circuit
        before the bias reference became 22 pieces gives -6.07 to 4.87 mV,
        and the same circuit with eleven unconnected pieces added, which
@@ -165,7 +170,7 @@ Findings
      - major
      - A plain cascode's g_T at ss_hot puts the mean gain error near 0.73 %.
      - As finding 2.
-     - signoff run, gain_error_g16_mismatch at ss_hot -0.33 %. Met.
+     - signoff run, gain_error_g16_mismatch at ss_hot -0.36 %. Met.
    * - 13
      - minor
      - Tail and drain-source noise take most of 60 nV/rtHz.
@@ -258,15 +263,26 @@ Findings
    * - 24
      - major
      - Make-before-break is lost at every change to or from gain 2.
-     - SEL0 gets its own level shifter, invariant checked by the logic
-       bench.
-     - Open: comes with tanlix_ctrl (listed).
+     - SEL0 has its own level shifter, and tap 2 closes on SEL0 or when no
+       other line is high. tanlix_ctrl closes the new tap one clock before
+       it opens the old one, and reset goes through the same overlap.
+     - logic bench (logic_bench, 0 failures; the break-before-make fault
+       gives 678). signoff run, gain_change_taps: at least one tap closed
+       at every instant of both changes at every corner, and
+       gain_change_step 7.2 to 11.0 mV. With tap 2 decoded from the other
+       lines alone, as before, the same bench at tt (sim gain_change on a
+       scratch copy, with the first version of tanlix_ctrl, whose sequence
+       differs only by one clock of filter latency) gives no tap closed
+       for a moment on the way down to gain 2 and a 33.3 mV step. Met.
    * - 25
      - major
      - The function rows drive SEL from ideal sources, not through
        tanlix_ctrl.
-     - tran drives GAIN and CLK through tanlix_ctrl in d_cosim.
-     - Open: comes with tanlix_ctrl (listed).
+     - tran and gain_change drive GAIN, CLK and RST_N through tanlix_ctrl
+       in d_cosim, the bridges at the corner's VDDD and each SEL line
+       through 1 kOhm and 10 fF.
+     - signoff run, function -0.073 to 0.030 % and gain_change -0.069 to
+       0.029 % at every corner. Met.
    * - C1
      - blocker
      - R between the shared source nodes gives V_A - V_B = Vin/(1 +
@@ -459,6 +475,36 @@ of RN) fails LVS.
   to one side of the centre line and the N groups to the other, the same
   gradients give 0.358 mV and 0.744 mV (C4).
 
+Control logic and gain changes
+------------------------------
+
+tanlix_ctrl synchronises GAIN over two flops and takes a code once three
+edges running have seen it, then raises the new line one clock before it
+drops the old one (doc/logic.md). The logic bench found two faults in the
+first version of the RTL, each with a note in doc/notes:
+
+- A GAIN pulse between one and two clocks long spans two edges, and the
+  first filter, which asked for two, took it (gain-filter-one-clock). A
+  third register fixed it.
+- A reset one clock after the target had moved, or from some power-up
+  states, raised three lines or dropped one before its successor was high
+  (reset-three-lines). Reset now keeps the lowest high line and points
+  the target at it.
+
+The level shifters close a tap within a few nanoseconds, since a strong
+NMOS pulls the ratioed node down, and open it slowly through the weak
+load. A copy of the RTL that swaps the taps on one clock (break before
+make) therefore still kept one tap closed in sim gain_change at tt, with
+a 9.8 mV step, the same as the product gave in that run (first version of
+the RTL, scratch copy). The overlap clock is margin on top of
+that asymmetry, and the logic bench, not the transient, is what catches an
+RTL that drops it (the planted fault). With tap 2 decoded from the other
+lines alone, the transient does show the open moment (finding 24).
+
+The benches clock the logic at 2 MHz, because every edge costs the analog
+solver steps (doc/notes/cosim-clock-cost.md). The flow times it at 50 MHz,
+and the gain change at 50 MHz runs outside CI (below).
+
 Runs outside CI
 ---------------
 
@@ -466,7 +512,9 @@ Runs outside CI
 leaves out, and the whole circuit on a slow ramp, with the drawn core
 extracted. The corners are ss at -40 C with resistors and capacitors low,
 ss at 85 C with them low, ff at 85 C and 3.0 V with them high, and ff at
--40 C and 3.6 V with them high. Every row of those benches was met:
+-40 C and 3.6 V with them high. Every row of those benches was met. The
+figures below are from the run after SEL0 got its own level shifter, which
+gave the same figures to the digits shown as the run before it:
 
 .. list-table::
    :header-rows: 1
@@ -534,6 +582,11 @@ made of the same half-length pieces as R (doc/notes/reference-pieces.md).
 
 Other runs:
 
+- The gain change of gain_change with the logic clocked at 50 MHz, so that
+  the overlap lasts 20 ns, at ss and -40 C with VDDD at 1.62 V and
+  passives high, where the level shifters are slowest: gain_change
+  -0.039 %, at least one tap closed throughout, and a 10.1 mV step across
+  the force switches (gain_change_step). All three rows are met.
 - Start-up with VDDD at 1.62 V and VDDA at 3.6 V at -40 C (ff devices,
   passives low), either supply first: startup 1.82 mV, startup_gain
   0.044 %.

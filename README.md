@@ -10,7 +10,7 @@ Tanlix is a differential programmable-gain front end on SKY130 that sits between
             +-----^-------------^-------+          +-----^-----------------^------+
                   | tails, CR   | drain sources          |                 |
  IREF ------> tanlix_bias ------+------------------------+          tanlix_cmfb <---- VCM
- SEL[3:0] (VDDD level) ------------------------> level shifters in tanlix_rl_array
+ GAIN[1:0], CLK, RST_N --> tanlix_ctrl (VDDD) --SEL[3:0]--> level shifters in tanlix_rl_array
 ```
 
 Each side of the input stage is a local loop. The input device and a replica device share one source node, so both see the same Vsb and the body effect drops out of their difference. A cascoded PMOS mirror compares their currents, and a shunt device moves the bottom of R until the replica carries the input device's current. The replica's gate then follows the input, a PMOS level shifter copies it onto R, and the shunt device is the only path from the summing node into the side, so the current at SUMP and SUMN is exactly the current through R. Cascode gates ride a feed resistor above the replica gate, so the input devices' Vds carries no signal.
@@ -20,6 +20,10 @@ The specification asks for a positive-feedback gm neutraliser with body-effect c
 The bias has two references. IREF sets the currents that flow through transistors alone (tails, OTA and CMFB bias). An amplifier holds VCM across 22 res_high_po pieces, the same piece as R, and every current whose I R drop sets a headroom (the shunt bias through R/2, the centre-tap sink, the level-shift feeds, the OTA tail booster's gate) is a copy of that current, so those drops hold over IREF and the resistor corner.
 
 The core's matched devices are drawn (layout/core.py, doc/core_layout.png): input and replica devices, cascodes, shunts, level shifters and the pieces of R and the feeds, each kind interleaved between the sides about one common centre with dummies at the row ends. R and the feedback string are built from one half-length res_high_po piece, so RL/R is a ratio of piece counts with each piece's head included, and the level shifters sense R's end heads by their own wires (Kelvin). The mirror loads and compensation of each side (tanlix_core_load) and the other blocks are not drawn yet.
+
+tanlix_ctrl (rtl/tanlix_ctrl.sv) turns the GAIN pins into the tap lines. It synchronises GAIN, takes a code once three clock edges running have seen it, closes the new tap one clock before it opens the old one, also to and from gain 2, and resets to gain 2 through the same overlap, so the loop is never open (doc/logic.md). It goes through the stock OpenROAD flow on sky130hd (flow/). The analog benches that judge the function run it inside ngspice through d_cosim, clocked at 2 MHz with the bridges at the corner's VDDD.
+
+model/tanlix_model.sv is a real-number SystemVerilog model for chip simulations: gain code, two-pole bandwidth, a seeded input noise floor and an offset, with parameters that the model bench takes from simulations of the blocks at the same corner (doc/model.md). doc/datasheet.md is the datasheet.
 
 ## Pins
 
@@ -31,20 +35,23 @@ The core's matched devices are drawn (layout/core.py, doc/core_layout.png): inpu
 | OUTP, OUTN | output | 1.65 V common mode | to the ADC sampling capacitors |
 | VCM | input | 1.65 V | common-mode reference |
 | IREF | input | 20 uA into the pin | bias reference |
-| SEL0 to SEL3 | input | VDDD, one-hot | gain 2, 4, 8, 16; the gain-2 tap closes when none is high or VDDD is absent |
+| GAIN[1:0] | input | VDDD | gain code 0 to 3 for gain 2, 4, 8, 16, asynchronous to CLK |
+| CLK | input | VDDD | tanlix_ctrl's clock, up to 50 MHz |
+| RST_N | input | VDDD | reset, active low, asynchronous to CLK; selects gain 2 through the same overlap as a change |
+| SEL0 to SEL3 | input | VDDD | the tap lines without tanlix_ctrl, gain 2, 4, 8, 16; the gain-2 tap closes on SEL0, when no other line is high or when VDDD is absent, and with two lines high the lower gain wins |
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tanlix.toml` on 2026-12-24 and is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C) unless a corner is named. Every bench simulates the whole circuit, so every row's view is the drawn core extracted by Magic (capacitance only) inside the schematic of the other blocks, with estimated loads on the wires between blocks. signoff prints these rows as "met on the schematic", because the blocks other than the core are still schematic. Mismatch rows use fixed-seed samples.
+Every figure below comes from `signoff run signoff/tanlix.toml` on 2026-12-24 at commit 014bc0a (in `make test`) and is the worst over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C) unless a corner is named. Every bench simulates the whole circuit, so every row's view is the drawn core extracted by Magic (capacitance only) inside the schematic of the other blocks, with estimated loads on the wires between blocks. signoff prints these rows as "met on the schematic", because the blocks other than the core are still schematic. The model rows compare the model with that circuit, and the logic and flow rows run once, with no analog corner. Mismatch rows use fixed-seed samples. The run ends SIGNOFF PASS. signoff/pending still lists the specification's input stage, which is not built in the form that the specification names (core_neutraliser_form).
 
 | Row | Limit | Worst | Where | Range over corners | View |
 |---|---|---|---|---|---|
 | gain_error_g16 | within 1 % | 0.044 % | ff_cold | -0.008 to 0.044 % | extracted core |
-| gain_error_g16_mismatch | within 1 % (3 sigma) | 0.36 % | ff_cold, 10 samples | -0.33 to 0.36 % | extracted core |
+| gain_error_g16_mismatch | within 1 % (3 sigma) | 0.43 % | ff_cold, 10 samples | -0.36 to 0.43 % | extracted core |
 | thd_g2 (and stretch) | at most -60 (-70) dBc | -78.3 dBc | ss_hot | -84.2 to -78.3 dBc | extracted core |
 | noise_g16 (and stretch) | at most 60 (40) nV/rtHz | 31.8 nV/rtHz | ss_hot | 23.9 to 31.8 nV/rtHz | extracted core |
 | bandwidth_g16 | at least 2 MHz | 3.52 MHz | ss_hot | 3.52 to 6.95 MHz | extracted core |
-| offset | within 12 mV (3 sigma) | -7.84 mV | ss_hot, gain 2, 30 samples | -7.84 to 7.67 mV | extracted core |
+| offset | within 12 mV (3 sigma) | -7.85 mV | ss_hot, gain 2, 30 samples | -7.85 to 7.68 mV | extracted core |
 | pm_differential | at least 55 deg | 72.4 deg | ff_cold, gain 8 | 72.4 to 82.6 deg | extracted core |
 | pm_common_mode | at least 55 deg | 60.8 deg | ff_cold, gain 2 | 60.8 to 67.9 deg | extracted core |
 | pm_core_loop | at least 55 deg | 68.9 deg | ff_cold, gain 2 | 68.9 to 79.6 deg | extracted core |
@@ -53,8 +60,8 @@ Every figure below comes from `signoff run signoff/tanlix.toml` on 2026-12-24 an
 | function | within 2 % | -0.073 % | ss_hot, gain 4 | -0.073 to 0.030 % | extracted core |
 | startup | within 25 mV | 2.53 mV | ss_cold | -0.90 to 2.53 mV | extracted core |
 | startup_gain | within 5 % | 0.045 % | ff_cold | -0.008 to 0.045 % | extracted core |
-| no_latch | within 50 mV | -1.7e-5 mV | ff_cold | | extracted core |
-| no_latch_mismatch | within 50 mV | -1.7e-5 mV | ff_cold, 10 samples | | extracted core |
+| no_latch | within 50 mV | -1.8e-5 mV | ff_cold | | extracted core |
+| no_latch_mismatch | within 50 mV | -2.1e-5 mV | ff_cold, 10 samples | | extracted core |
 | no_latch_recovery_gain | within 5 % | 0.044 % | ff_cold | -0.008 to 0.044 % | extracted core |
 | core_transfer (own row) | 0.99 to 1.01 | 1.0009 | ff_cold | 1.0007 to 1.0009 | extracted core |
 | gain_error_g2_to_g8 (own row) | within 1 % | 0.056 % | ff_cold, gain 4 | 0.004 to 0.056 % | extracted core |
@@ -63,26 +70,39 @@ Every figure below comes from `signoff run signoff/tanlix.toml` on 2026-12-24 an
 | saturation_margin (own row) | at least 50 mV | 74 mV | ss_cold | 74 to 119 mV | extracted core |
 | pm_ota_booster (own row) | at least 55 deg | 62.3 deg | ff_cold | 62.3 to 65.0 deg | extracted core |
 | pm_vref_loop (own row) | at least 55 deg | 79.7 deg | ss_cold | 79.7 to 82.9 deg | extracted core |
-| model_agreement, logic_bench, logic_reset, flow_* | | not measured | | listed in signoff/pending | |
+| model_agreement | within 0.5 % | 0.0070 % | ss_hot | 0.0051 to 0.0070 % | model against the extracted core |
+| logic_bench | 0 failures | 0 | | | RTL in Icarus |
+| logic_reset | 0 unknown outputs | 0 | | | RTL in Icarus |
+| flow_routing | 0 violations | 0 | | | routed tanlix_ctrl |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 13.61 ns, 1.17 ns | ss 100 C 1.60 V, 5 % derate | | routed tanlix_ctrl |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 15.04 ns, 0.173 ns | ff -40 C 1.95 V, 5 % derate | | routed tanlix_ctrl |
+| gain_change (own row) | within 2 % | -0.069 % | ss_hot | -0.069 to 0.029 % | extracted core |
+| gain_change_taps (own row) | at least 1 tap | 1 | | 1 at every corner | extracted core |
+| gain_change_step (own row) | at most 20 mV | 11.0 mV | ff_cold | 7.2 to 11.0 mV | extracted core |
+| model_gain_g16 (own row) | within 1 % | 0.049 % | ff_cold | -0.0005 to 0.049 % | model |
 
 `signoff run signoff/core.toml` judges the drawn core alone and ends SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, core_transfer 1.0007 to 1.0009 with the extracted core inside the schematic circuit, and an area of 19,843 um2 (about 87.5 by 220.5 um as drawn).
 
-Every planted fault is caught in the same runs. In signoff/tanlix.toml, each side's mirror load driving the other side's error node (tests/faults/load_outputs_swapped.patch) fails gain_error_g16, and the IREF reference's lower device with its gate on its own drain (tests/faults/iref_diode_gate.patch) fails no_latch_recovery_gain. In signoff/core.toml, one upper quad unit typed as a P-side replica in place of an N-side one (tests/faults/quad_pattern_slip.patch) fails LVS.
+Every planted fault is caught in the same runs. In signoff/tanlix.toml, each side's mirror load driving the other side's error node (tests/faults/load_outputs_swapped.patch) fails gain_error_g16, and the IREF reference's lower device with its gate on its own drain (tests/faults/iref_diode_gate.patch) fails no_latch_recovery_gain, the last piece before tap 16 left out of each side of the string (tests/faults/string_piece_missing.patch) moves the model's gain by -3.1 % and fails model_gain_g16, and a copy of tanlix_ctrl that opens the old tap on the same clock as it closes the new one (tests/faults/logic_break_before_make.patch) fails logic_bench. In signoff/core.toml, one upper quad unit typed as a P-side replica in place of an N-side one (tests/faults/quad_pattern_slip.patch) fails LVS.
 
-The runs outside CI are recorded in doc/design_review.rst: the crossing corners, start-up with VDDD at 1.62 V, the sweep to +/-1.2 V and back, the wiring in series with R from Magic's resistance extraction (1.2 Ohm a side, beside 10.5 Ohm a side that the extraction places inside the pieces' heads), the offset from a linear gradient across the drawn placement (below 1e-6 mV, against 0.36 mV with the sides apart) and the three forms of the specified input stage.
+The runs outside CI are recorded in doc/design_review.rst: the crossing corners, start-up with VDDD at 1.62 V, the sweep to +/-1.2 V and back, the wiring in series with R from Magic's resistance extraction (1.2 Ohm a side, beside 10.5 Ohm a side that the extraction places inside the pieces' heads), the offset from a linear gradient across the drawn placement (below 1e-6 mV, against 0.36 mV with the sides apart) the three forms of the specified input stage, and the gain change with the logic clocked at 50 MHz at ss_cold with VDDD at 1.62 V. The model's gain-code sweep and long gain-2 spectrum are recorded in doc/model.md.
 
 ## Using it
 
-The project needs these tools on PATH: `signoff` (the sign-off command, which judges every row against the locked table and the drawn core's DRC and LVS), ngspice 45, Magic, Netgen, KLayout, make and Python 3.11 or later with the klayout module for layout/core.py (LAYOUT_PYTHON, by default $PYTHON_EXE). The SKY130 kit must be at $PDK_ROOT.
+The project needs these tools on PATH: `signoff` (the sign-off command, which judges every row against the locked table and the drawn core's DRC and LVS), ngspice 45 (with its d_cosim code model and the Icarus shim), Icarus Verilog, Yosys with read_slang, OpenROAD and OpenSTA with OpenROAD-flow-scripts at $FLOW_HOME, Magic, Netgen, KLayout, make and Python 3.11 or later with the klayout module for layout/core.py (LAYOUT_PYTHON, by default $PYTHON_EXE). The SKY130 kit must be at $PDK_ROOT.
 
 ```
 make            # whole circuit in transient at tt, printing the gain at each setting
 make test       # what CI runs: unit tests, the core's GDS, signoff run on every configuration, signoff/pending
-make layout     # the core's GDS in build/layout/, never committed
+make prepare    # the core's GDS and the compiled tanlix_ctrl for d_cosim, in build/
+make logic      # tanlix_ctrl's self-checking bench and reset test around the model
+make flow       # the stock OpenROAD flow on tanlix_ctrl, in build/flow
+make model-sweep     # the model at every gain code with its noise floor (doc/model.md)
+make model-spectrum  # a 64-period spectrum of the model at gain 2 (doc/model.md)
 make crossings  # runs outside CI, recorded in doc/design_review.rst
 make series     # wiring in series with R, from Magic's resistance extraction
 make gradient   # offset from a linear gradient across the drawn placement
-make plots      # doc/core_layout.png, generated from the GDS (needs klayout.lay)
+make plots      # the drawn core and the datasheet's curves at tt, generated (klayout.lay; matplotlib from PyPI into build/plot-venv)
 ```
 
 `signoff run` ends with one verdict line. Only a last line of SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is not a pass, and CI prints that list after the run.
@@ -93,8 +113,11 @@ make plots      # doc/core_layout.png, generated from the GDS (needs klayout.lay
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top level tanlix.sp |
 | layout/ | core.py, which draws tanlix_core with klayout.db, and plot.py, which renders it |
-| benches/ | one plain ngspice deck a figure, the shared drive and load (drive.inc), and thd.py |
+| benches/ | one plain ngspice deck a figure, the shared source, reference and load (fixture.inc) with static tap lines (drive.inc) or tanlix_ctrl in d_cosim (ctrl.inc), the model bench (model.py and its decks), the logic bench (logic/) and thd.py |
+| rtl/ | tanlix_ctrl.sv |
+| model/ | tanlix_model.sv, its testbench and the records run on it |
+| flow/ | the script, configuration and constraints of the stock OpenROAD flow |
 | runs/ | the corners and scripts of the runs outside CI |
 | signoff/ | the locked table (a copy, never edited), the configurations (tanlix.toml for the whole circuit, core.toml for the drawn core) and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
-| doc/ | the design review, the notes on design failures and the layout plot |
+| doc/ | the datasheet and its plots (plots.py, datasheet_table.py), the design review, the notes on the model and the logic, and the notes on design failures |

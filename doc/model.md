@@ -43,7 +43,7 @@ The defaults are the tt figures of the model bench, so the model runs without a 
 | VCM | V | output common mode, fixed | 1.65 |
 | STEP_NS | ns | time step, chosen | 1.0 |
 
-The offset bench runs at the nominal sample in the model bench, where the circuit has no mismatch and the offset is below 1e-7 mV. A chip team that wants a mismatched part sets OFFSET_MV from the offset row instead (7.84 mV at 3 sigma, ss_hot).
+The offset bench runs at the nominal sample in the model bench, where the circuit has no mismatch and the offset is below 1e-7 mV. A chip team that wants a mismatched part sets OFFSET_MV from the offset row instead (7.85 mV at 3 sigma, ss_hot, in the signoff run of 2026-12-24 at commit 014bc0a).
 
 ## The model bench
 
