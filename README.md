@@ -83,9 +83,9 @@ Every figure below comes from `signoff run signoff/tanlix.toml` on 2026-12-24 at
 
 `signoff run signoff/core.toml` judges the drawn core alone and ends SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, core_transfer 1.0007 to 1.0009 with the extracted core inside the schematic circuit, and an area of 19,843 um2 (about 87.5 by 220.5 um as drawn).
 
-Every planted fault is caught in the same runs. In signoff/tanlix.toml, each side's mirror load driving the other side's error node (tests/faults/load_outputs_swapped.patch) fails gain_error_g16, and the IREF reference's lower device with its gate on its own drain (tests/faults/iref_diode_gate.patch) fails no_latch_recovery_gain, the last piece before tap 16 left out of each side of the string (tests/faults/string_piece_missing.patch) moves the model's gain by -3.1 % and fails model_gain_g16, and a copy of tanlix_ctrl that opens the old tap on the same clock as it closes the new one (tests/faults/logic_break_before_make.patch) fails logic_bench. In signoff/core.toml, one upper quad unit typed as a P-side replica in place of an N-side one (tests/faults/quad_pattern_slip.patch) fails LVS.
+Every planted fault is caught in the same runs. In signoff/tanlix.toml, each side's mirror load driving the other side's error node (tests/faults/load_outputs_swapped.patch) fails gain_error_g16, and the IREF reference's lower device with its gate on its own drain (tests/faults/iref_diode_gate.patch) fails no_latch_recovery_gain. The last piece before tap 16 left out of each side of the string (tests/faults/string_piece_missing.patch) moves the model's gain error to -3.08 to -3.12 % and fails model_gain_g16, and a copy of tanlix_ctrl that opens the old tap on the same clock as it closes the new one (tests/faults/logic_break_before_make.patch) fails logic_bench with 678 failures. In signoff/core.toml, one upper quad unit typed as a P-side replica in place of an N-side one (tests/faults/quad_pattern_slip.patch) fails LVS.
 
-The runs outside CI are recorded in doc/design_review.rst: the crossing corners, start-up with VDDD at 1.62 V, the sweep to +/-1.2 V and back, the wiring in series with R from Magic's resistance extraction (1.2 Ohm a side, beside 10.5 Ohm a side that the extraction places inside the pieces' heads), the offset from a linear gradient across the drawn placement (below 1e-6 mV, against 0.36 mV with the sides apart) the three forms of the specified input stage, and the gain change with the logic clocked at 50 MHz at ss_cold with VDDD at 1.62 V. The model's gain-code sweep and long gain-2 spectrum are recorded in doc/model.md.
+The runs outside CI are recorded in doc/design_review.rst: the crossing corners, start-up with VDDD at 1.62 V, the sweep to +/-1.2 V and back, the wiring in series with R from Magic's resistance extraction (1.2 Ohm a side, beside 10.5 Ohm a side that the extraction places inside the pieces' heads), the offset from a linear gradient across the drawn placement (below 1e-6 mV, against 0.36 mV with the sides apart), the three forms of the specified input stage, and the gain change with the logic clocked at 50 MHz at ss_cold with VDDD at 1.62 V. The model's gain-code sweep and long gain-2 spectrum are recorded in doc/model.md.
 
 ## Using it
 
@@ -105,7 +105,7 @@ make gradient   # offset from a linear gradient across the drawn placement
 make plots      # the drawn core and the datasheet's curves at tt, generated (klayout.lay; matplotlib from PyPI into build/plot-venv)
 ```
 
-`signoff run` ends with one verdict line. Only a last line of SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is not a pass, and CI prints that list after the run.
+`signoff run` ends with one verdict line. Only a last line of SIGNOFF PASS is signed off. A row of the specification listed in signoff/pending turns the verdict into SIGNOFF OPEN. The project's own items there, such as core_neutraliser_form, leave the verdict as it is, so CI prints the whole list after the run.
 
 ## Layout of the repository
 
