@@ -1,8 +1,8 @@
 .include benches/fixture.inc
 
 * CONTROL LOGIC
-* tanlix_ctrl runs in Icarus through d_cosim and reads the pins gain1 and
-* gain0 that the deck drives. RST_N is held low for the first microsecond
+* tanlix_ctrl runs in Icarus through d_cosim and reads the pins gain2, gain1
+* and gain0 that the deck drives. RST_N is held low for the first microsecond
 * with the clock running, as the microcontroller does at power-up.
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tanlix_ctrl_cosim.vvp"]
 .model to_logic adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd})
@@ -15,16 +15,19 @@
 VCLK clk 0 pulse(0 {vddd} {clock_period/2} 1n 1n {clock_period/2 - 1n} {clock_period})
 VRST rst_n 0 pwl(0 0 1u 0 1.001u {vddd})
 
-ALOGIC_IN [rst_n clk gain1 gain0] [logic_rst_n logic_clk logic_gain1 logic_gain0] to_logic
-ACTRL [logic_rst_n logic_clk logic_gain1 logic_gain0] [logic_sel3 logic_sel2 logic_sel1 logic_sel0] ctrl_logic
-ALOGIC_OUT [logic_sel3 logic_sel2 logic_sel1 logic_sel0] [drive3 drive2 drive1 drive0] to_pins
+ALOGIC_IN [rst_n clk gain2 gain1 gain0] [logic_rst_n logic_clk logic_gain2 logic_gain1 logic_gain0] to_logic
+ACTRL [logic_rst_n logic_clk logic_gain2 logic_gain1 logic_gain0]
++ [logic_sel4 logic_sel3 logic_sel2 logic_sel1 logic_sel0] ctrl_logic
+ALOGIC_OUT [logic_sel4 logic_sel3 logic_sel2 logic_sel1 logic_sel0] [drive4 drive3 drive2 drive1 drive0] to_pins
 
 * output resistance of a small cell and the wire to each level shifter
 RSEL0 drive0 sel0 1k
 RSEL1 drive1 sel1 1k
 RSEL2 drive2 sel2 1k
 RSEL3 drive3 sel3 1k
+RSEL4 drive4 sel4 1k
 CSEL0 sel0 0 10f
 CSEL1 sel1 0 10f
 CSEL2 sel2 0 10f
 CSEL3 sel3 0 10f
+CSEL4 sel4 0 10f

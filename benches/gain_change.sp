@@ -13,6 +13,7 @@ RSRCN inn_src inn 1k
 * GAIN PINS
 * code 3 (gain 16) from 12.5 us, back to code 0 (gain 2) from 42.5 us; both
 * changes land on a peak of the sine, where an open loop would slew furthest
+VGAIN2 gain2 0 0
 VGAIN1 gain1 0 pwl(0 0 12.5u 0 12.502u {vddd} 42.5u {vddd} 42.502u 0)
 VGAIN0 gain0 0 pwl(0 0 12.5u 0 12.502u {vddd} 42.5u {vddd} 42.502u 0)
 

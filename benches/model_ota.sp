@@ -6,6 +6,7 @@ VSEL0 sel0 0 0
 VSEL1 sel1 0 0
 VSEL2 sel2 0 0
 ESEL3 sel3 0 vddd 0 1
+ESEL4 sel4 0 0 0 0
 
 IREF 0 iref 20u
 RIREF iref 0 10meg
@@ -30,7 +31,7 @@ VBSN bsumn 0 1.665
 XBIAS iref vcm nref nref ap an cr up un bsump bsumn vbpc iota icmfb vboost vdda 0 tanlix_bias
 XOTA ip in outp outn vcmc iota vboost ocg ocg vdda 0 tanlix_ota
 XCMFB outp outn senp senn vcm vcmc icmfb vdda 0 tanlix_cmfb
-XRL outp outn sump sumn senp senn sel0 sel1 sel2 sel3 vddd vdda 0 tanlix_rl_array
+XRL outp outn sump sumn senp senn sel0 sel1 sel2 sel3 sel4 vddd vdda 0 tanlix_rl_array
 
 CLOADP outp 0 2p
 CLOADN outn 0 2p

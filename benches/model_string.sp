@@ -6,6 +6,7 @@ VSEL0 sel0 0 0
 VSEL1 sel1 0 0
 VSEL2 sel2 0 0
 VSEL3 sel3 0 0
+VSEL4 sel4 0 0
 
 * Outputs swing 0.4 V differential about the OTA inputs' operating point,
 * the half-scale swing at every gain. The summing nodes are held there, as
@@ -18,7 +19,7 @@ EOUTN outn cmout od 0 -0.5
 VSUMP sump 0 1.665
 VSUMN sumn 0 1.665
 
-XRL outp outn sump sumn senp senn sel0 sel1 sel2 sel3 vddd vdda 0 tanlix_rl_array
+XRL outp outn sump sumn senp senn sel0 sel1 sel2 sel3 sel4 vddd vdda 0 tanlix_rl_array
 
 .control
 set num_threads=1

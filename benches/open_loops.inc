@@ -15,6 +15,7 @@ ESEL0 sel0 0 vddd 0 {gain == 2 ? 1 : 0}
 ESEL1 sel1 0 vddd 0 {gain == 4 ? 1 : 0}
 ESEL2 sel2 0 vddd 0 {gain == 8 ? 1 : 0}
 ESEL3 sel3 0 vddd 0 {gain == 16 ? 1 : 0}
+ESEL4 sel4 0 vddd 0 {gain == 32 ? 1 : 0}
 CLOADP outp 0 2p
 CLOADN outn 0 2p
 
@@ -29,7 +30,7 @@ XLOADN loadn errn vbpc vdda 0 tanlix_core_load
 XBIAS iref vcm nref nsense ap an cr up un sump sumn vbpc iota icmfb vboost vdda 0 tanlix_bias
 XOTA otan otap outp outn cmota iota vboost ocg cgt vdda 0 tanlix_ota
 XCMFB outp outn senp senn vcm vcmc icmfb vdda 0 tanlix_cmfb
-XRL outp outn sump sumn senp senn sel0 sel1 sel2 sel3 vddd vdda 0 tanlix_rl_array
+XRL outp outn sump sumn senp senn sel0 sel1 sel2 sel3 sel4 vddd vdda 0 tanlix_rl_array
 
 * WIRE LOADS, AS IN TANLIX
 CWINP inp 0 30f

@@ -11,7 +11,8 @@ RSRCP inp_src inp 1k
 RSRCN inn_src inn 1k
 
 * GAIN PINS
-EGAIN1 gain1 0 vddd 0 {gain >= 8 ? 1 : 0}
+EGAIN2 gain2 0 vddd 0 {gain == 32 ? 1 : 0}
+EGAIN1 gain1 0 vddd 0 {gain == 8 || gain == 16 ? 1 : 0}
 EGAIN0 gain0 0 vddd 0 {gain == 4 || gain == 16 ? 1 : 0}
 
 .include benches/ctrl.inc

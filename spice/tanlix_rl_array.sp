@@ -15,8 +15,8 @@ Xwell_up WELL ON VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 
 .ends tanlix_rl_switch
 
 * ONE SIDE OF THE FEEDBACK STRING
-.subckt tanlix_rl_side OUT SUM SEN ON2 ONB2 ON4 ONB4 ON8 ONB8 ON16 ONB16 VDDA VSSA
-* 32 half-length pieces of about 3k, taps after 4, 8, 16 and 32 pieces.
+.subckt tanlix_rl_side OUT SUM SEN ON2 ONB2 ON4 ONB4 ON8 ONB8 ON16 ONB16 ON32 ONB32 VDDA VSSA
+* 64 half-length pieces of about 3k, taps after 4, 8, 16, 32 and 64 pieces.
 * The piece is the one drawn for R in tanlix_core, so RL/R stays a ratio of
 * piece counts with each piece's head resistance included.
 XR1 OUT R1 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
@@ -51,12 +51,45 @@ XR29 R28 R29 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
 XR30 R29 R30 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
 XR31 R30 R31 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
 XR32 R31 TAP16 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR33 TAP16 R33 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR34 R33 R34 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR35 R34 R35 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR36 R35 R36 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR37 R36 R37 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR38 R37 R38 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR39 R38 R39 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR40 R39 R40 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR41 R40 R41 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR42 R41 R42 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR43 R42 R43 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR44 R43 R44 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR45 R44 R45 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR46 R45 R46 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR47 R46 R47 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR48 R47 R48 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR49 R48 R49 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR50 R49 R50 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR51 R50 R51 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR52 R51 R52 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR53 R52 R53 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR54 R53 R54 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR55 R54 R55 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR56 R55 R56 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR57 R56 R57 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR58 R57 R58 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR59 R58 R59 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR60 R59 R60 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR61 R60 R61 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR62 R61 R62 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR63 R62 R63 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
+XR64 R63 TAP32 VSSA sky130_fd_pr__res_high_po w=2.85 l=25.65
 
 * tap switches
 XS2 TAP2 SUM SEN ON2 ONB2 VDDA tanlix_rl_switch
 XS4 TAP4 SUM SEN ON4 ONB4 VDDA tanlix_rl_switch
 XS8 TAP8 SUM SEN ON8 ONB8 VDDA tanlix_rl_switch
 XS16 TAP16 SUM SEN ON16 ONB16 VDDA tanlix_rl_switch
+XS32 TAP32 SUM SEN ON32 ONB32 VDDA tanlix_rl_switch
 
 * feedback capacitors
 * Cf times the tap resistance is the same at every tap. All four stay
@@ -86,29 +119,32 @@ XN_onb ONB ON VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 p
 .ends tanlix_rl_shift
 
 * FEEDBACK ARRAY
-.subckt tanlix_rl_array OUTP OUTN SUMP SUMN SENP SENN SEL0 SEL1 SEL2 SEL3 VDDD VDDA VSSA
+.subckt tanlix_rl_array OUTP OUTN SUMP SUMN SENP SENN SEL0 SEL1 SEL2 SEL3 SEL4 VDDD VDDA VSSA
 * select level shifters
 XL2 SEL0 VDDD ON0 ONB0 VDDA VSSA tanlix_rl_shift
 XL4 SEL1 VDDD ON4 ONB4 VDDA VSSA tanlix_rl_shift
 XL8 SEL2 VDDD ON8 ONB8 VDDA VSSA tanlix_rl_shift
 XL16 SEL3 VDDD ON16 ONB16 VDDA VSSA tanlix_rl_shift
+XL32 SEL4 VDDD ON32 ONB32 VDDA VSSA tanlix_rl_shift
 
-* tap 2 decode, ONB2 = NOT(ON0 OR (ONB4 AND ONB8 AND ONB16))
+* tap 2 decode, ONB2 = NOT(ON0 OR (ONB4 AND ONB8 AND ONB16 AND ONB32))
 * Tap 2 closes on SEL0, so it is already closed when the logic drops the
 * other line on the way down to gain 2, and it also closes when no other line
 * is high, which covers VDDD down.
-XP_sel0 AOI ON0 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; in series with the three below
+XP_sel0 AOI ON0 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; in series with the four below
 XP_nand4 ONB2 ONB4 AOI VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP_nand8 ONB2 ONB8 AOI VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP_nand16 ONB2 ONB16 AOI VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP_nand32 ONB2 ONB32 AOI VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN_sel0 ONB2 ON0 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN_nand4 ONB2 ONB4 NAND1 VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN_nand8 NAND1 ONB8 NAND2 VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN_nand16 NAND2 ONB16 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN_nand16 NAND2 ONB16 NAND3 VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN_nand32 NAND3 ONB32 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP_on2 ON2 ONB2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN_on2 ON2 ONB2 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * feedback strings
-XSIDEP OUTP SUMP SENP ON2 ONB2 ON4 ONB4 ON8 ONB8 ON16 ONB16 VDDA VSSA tanlix_rl_side
-XSIDEN OUTN SUMN SENN ON2 ONB2 ON4 ONB4 ON8 ONB8 ON16 ONB16 VDDA VSSA tanlix_rl_side
+XSIDEP OUTP SUMP SENP ON2 ONB2 ON4 ONB4 ON8 ONB8 ON16 ONB16 ON32 ONB32 VDDA VSSA tanlix_rl_side
+XSIDEN OUTN SUMN SENN ON2 ONB2 ON4 ONB4 ON8 ONB8 ON16 ONB16 ON32 ONB32 VDDA VSSA tanlix_rl_side
 .ends tanlix_rl_array
