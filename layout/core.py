@@ -473,7 +473,7 @@ class Wiring:
         self.tracks = {}     # (channel, track) -> (bottom, top)
         self.spans = {}      # (channel, track) -> [left, right]
         self.landings = {}   # (channel, track) -> [(left, right)] where metal 3 comes down
-        self.shapes = []     # (layer, box, net) drawn here, for the spacing check
+        self.shapes = []     # (layer, box, wire) drawn here, for the spacing check
 
     def add(self, layer, box, net):
         draw(self.cell, layer, box)
@@ -494,7 +494,7 @@ class Wiring:
     def stub(self, name, track, layer, pin, x, width=STUB):
         """Metal 3 from a terminal at x to its track, with the via stacks at both ends."""
         bottom, top = self.tracks[name, track]
-        net = net_of(track)
+        net = track
         if pin.height() > 2 * width + 0.2:
             end = pin.top - width if bottom > pin.center().y else pin.bottom
             pad = dbox(x - width / 2, end, x + width / 2, end + width)
@@ -510,7 +510,7 @@ class Wiring:
         """The x nearest to preferred along a bar where a stub keeps clear of other nets' metal 3."""
         bottom, top = self.tracks[name, track]
         low, high = min(pin.bottom, bottom), max(pin.top, top)
-        others = [box for layer, box, net in self.shapes if layer == "met3" and net != net_of(track)]
+        others = [box for layer, box, wire in self.shapes if layer == "met3" and wire != track]
         candidates = [pin.left + width / 2 + 0.05 * i for i in range(int((pin.width() - width) / 0.05) + 1)]
         for x in sorted(candidates, key=lambda x: abs(x - preferred)):
             stub = dbox(x - width / 2, low, x + width / 2, high).enlarged(METAL_SPACE["met3"] - 0.001, METAL_SPACE["met3"] - 0.001)
@@ -526,7 +526,7 @@ class Wiring:
         rows = [(name, self.tracks[name, track]) for name, key in self.tracks if key == track]
         low = min([bottom for _, (bottom, _) in rows] + list(reach))
         high = max([top for _, (_, top) in rows] + list(reach))
-        self.add("met3", dbox(x - TRUNK / 2, low, x + TRUNK / 2, high), net_of(track))
+        self.add("met3", dbox(x - TRUNK / 2, low, x + TRUNK / 2, high), track)
         for name, (bottom, top) in rows:
             self.land(name, track, x - TRUNK / 2, x + TRUNK / 2)
             self.reach(name, track, x + TRUNK / 2)
@@ -539,7 +539,7 @@ class Wiring:
     def draw_tracks(self):
         for (name, track), (left, right) in self.spans.items():
             bottom, top = self.tracks[name, track]
-            self.add("met2", dbox(left, bottom, right, top), net_of(track))
+            self.add("met2", dbox(left, bottom, right, top), track)
 
         # one via stack for landings that overlap or nearly touch, so that cuts never crowd
         for (name, track), landings in self.landings.items():
@@ -551,18 +551,23 @@ class Wiring:
                 else:
                     merged.append([left, right])
             for left, right in merged:
-                self.stack(dbox(left, bottom, right, top), "met2", net_of(track))
+                self.stack(dbox(left, bottom, right, top), "met2", track)
 
     def check(self):
-        """Shapes of different nets drawn here must keep their layer's spacing."""
+        """Shapes of different wires drawn here must keep their layer's spacing.
+
+        A wire is a track name, so the Kelvin sense and force wires of SP and
+        SN count as two until they meet on the head's metal 1, which is not
+        checked here, and a short between them is a fault.
+        """
         faults = []
         for layer, space in METAL_SPACE.items():
-            shapes = [(box, net) for shape_layer, box, net in self.shapes if shape_layer == layer]
-            for i, (box, net) in enumerate(shapes):
+            shapes = [(box, wire) for shape_layer, box, wire in self.shapes if shape_layer == layer]
+            for i, (box, wire) in enumerate(shapes):
                 grown = box.enlarged(space - 0.001, space - 0.001)
-                for other, other_net in shapes[i + 1:]:
-                    if other_net != net and grown.overlaps(other):
-                        faults.append(f"{layer}: {net} at {box} is too near {other_net} at {other}")
+                for other, other_wire in shapes[i + 1:]:
+                    if other_wire != wire and grown.overlaps(other):
+                        faults.append(f"{layer}: {wire} at {box} is too near {other_wire} at {other}")
         if faults:
             raise ValueError("\n".join(faults))
 
