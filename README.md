@@ -81,7 +81,7 @@ Every figure below comes from `signoff run signoff/tanlix.toml` on 2026-12-24 at
 | gain_change_step (own row) | at most 20 mV | 11.0 mV | ff_cold | 7.2 to 11.0 mV | extracted core |
 | model_gain_g16 (own row) | within 1 % | 0.049 % | ff_cold | -0.0005 to 0.049 % | model |
 
-`signoff run signoff/core.toml` judges the drawn core alone and ends SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, core_transfer 1.0007 to 1.0009 with the extracted core inside the schematic circuit, and an area of 19,843 um2 (about 87.5 by 220.5 um as drawn).
+`signoff run signoff/core.toml` judges the drawn core alone and ends SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, core_transfer 1.0007 to 1.0009 with the extracted core inside the schematic circuit, and an area of 19,292 um2 as signoff prints it (the bounding box, about 87.5 by 220.5 um).
 
 Every planted fault is caught in the same runs. In signoff/tanlix.toml, each side's mirror load driving the other side's error node (tests/faults/load_outputs_swapped.patch) fails gain_error_g16, and the IREF reference's lower device with its gate on its own drain (tests/faults/iref_diode_gate.patch) fails no_latch_recovery_gain. The last piece before tap 16 left out of each side of the string (tests/faults/string_piece_missing.patch) moves the model's gain error to -3.08 to -3.12 % and fails model_gain_g16, and a copy of tanlix_ctrl that opens the old tap on the same clock as it closes the new one (tests/faults/logic_break_before_make.patch) fails logic_bench with 678 failures. In signoff/core.toml, one upper quad unit typed as a P-side replica in place of an N-side one (tests/faults/quad_pattern_slip.patch) fails LVS.
 

@@ -148,7 +148,7 @@ An overload of +1 V or -1 V differential at gain 16 for 10 us leaves no trace. 1
 
 ## Layout
 
-The core (tanlix_core: input and replica devices, cascodes, shunts, level shifters and the pieces of R and the feeds) is drawn, common-centroid, with both sides interleaved about one centre and dummies at every row end. It measures 87.5 by 220.5 um, and `signoff run signoff/core.toml` gives an area of 19,843 um2 (tanlix_core.area_um2), zero DRC errors in Magic and the PDK's KLayout deck, and an LVS match.
+The core (tanlix_core: input and replica devices, cascodes, shunts, level shifters and the pieces of R and the feeds) is drawn, common-centroid, with both sides interleaved about one centre and dummies at every row end. It measures 87.5 by 220.5 um, and `signoff run signoff/core.toml` gives an area of 19,292 um2 (tanlix_core.area_um2, on 2026-12-24), zero DRC errors in Magic and the PDK's KLayout deck, and an LVS match.
 
 ![Drawn core](core_layout.png)
 
