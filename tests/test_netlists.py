@@ -99,11 +99,23 @@ class GainPieces(unittest.TestCase):
         for words in gain + string:
             self.assertEqual(self.size(words), {"w": "2.85", "l": "25.65"}, " ".join(words))
 
-    def test_gain_sixteen_is_a_ratio_of_counts(self):
+    def pieces_to(self, side, tap):
+        """Pieces in series from OUT to the tap, along the string's chain."""
+        node, count, used = "OUT", 0, set()
+        while node != tap:
+            step = [words for words in side if words[0] not in used and node in words[1:3]]
+            self.assertEqual(len(step), 1, f"the chain branches or ends at {node}")
+            used.add(step[0][0])
+            node = step[0][2] if step[0][1] == node else step[0][1]
+            count += 1
+        return count
+
+    def test_every_gain_is_a_ratio_of_counts(self):
         resistor = [words for words in self.pieces("tanlix_core.sp", "tanlix_core") if words[0].upper().startswith(("XRP", "XRN"))]
         side = self.pieces("tanlix_rl_array.sp", "tanlix_rl_side")
         self.assertEqual(len(resistor), 4)
-        self.assertEqual(2 * len(side) / len(resistor), 16)
+        for gain in (2, 4, 8, 16, 32):
+            self.assertEqual(2 * self.pieces_to(side, f"TAP{gain}") / len(resistor), gain, f"gain {gain}")
 
 
 class Corners(unittest.TestCase):
