@@ -7,21 +7,33 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+from records import noise_figures  # noqa: E402
+from thd import read_wave  # noqa: E402
+
 GAIN = 16
-TAPS = (2, 4, 8, 16)
+TAPS = (2, 4, 8, 16, 32)
+CIRCUIT_GAINS = (16, 32)       # gains at which the model's gain is held to the circuit's
 SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 MODEL_SOURCES = ("model/tanlix_model.sv", "model/tanlix_model_tb.sv")
 NGSPICE_SECONDS = 600
 ICARUS_SECONDS = 300
 
-# deck, and the figures that it must print
-DECKS = (
-    ("model_circuit.sp", ("circuit_gain16",)),
-    ("model_core.sp", ("core_transfer", "core_r_ohm")),
-    ("model_string.sp", tuple(f"string_rl{tap}_ohm" for tap in TAPS) + tuple(f"string_pole{tap}_hz" for tap in TAPS)),
-    ("model_ota.sp", ("ota_a0", "ota_fu_hz", "ota_beta16")),
-    ("noise.sp", ("vn_nv",)),
-    ("offset.sp", ("vos_mv",)),
+# The model's noise is read over a band well below the closed-loop poles
+# (2.5 MHz or more), where its output density is flat.
+NOISE_BAND_HZ = (10e3, 500e3)
+NOISE_LEAST_BINS = 400         # 1.024 ms records give 502; fewer means a short record
+
+# deck, gain, the figures that it must print, and the suffix they are kept under
+DECKS = tuple(
+    [("model_circuit.sp", gain, ("circuit_gain",), f"{gain}") for gain in CIRCUIT_GAINS]
+    + [("model_core.sp", GAIN, ("core_transfer", "core_r_ohm"), ""),
+       ("model_string.sp", GAIN, tuple(f"string_rl{tap}_ohm" for tap in TAPS)
+        + tuple(f"string_pole{tap}_hz" for tap in TAPS), ""),
+       ("model_ota.sp", GAIN, ("ota_a0", "ota_fu_hz", "ota_beta16"), "")]
+    + [("noise.sp", gain, ("vn_nv",), f"_g{gain}") for gain in TAPS]
+    + [("offset.sp", GAIN, ("vos_mv",), "")]
 )
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
@@ -84,10 +96,10 @@ def read_figures(log, names):
     return found
 
 
-def simulate(deck, names, folder, header, netlist):
+def simulate(deck, names, folder, header, netlist, gain=GAIN, suffix=""):
     with open(os.path.join(ROOT, "benches", deck)) as handle:
-        text = compose(handle.read(), header, netlist)
-    name = os.path.splitext(deck)[0]
+        text = compose(handle.read(), header, netlist, gain)
+    name = os.path.splitext(deck)[0] + (f"_g{gain}" if suffix else "")
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -99,9 +111,10 @@ def simulate(deck, names, folder, header, netlist):
     if result.returncode != 0:
         raise BenchError(f"{deck}: ngspice exited with {result.returncode}")
     try:
-        return read_figures(log, names)
+        figures = read_figures(log, names)
     except BenchError as error:
-        raise BenchError(f"{deck}: {error}") from None
+        raise BenchError(f"{deck} at gain {gain}: {error}") from None
+    return {name + suffix: value for name, value in figures.items()}
 
 
 # MODEL PARAMETERS
@@ -116,12 +129,12 @@ def parameters(figures):
         "rb_ohm": figures["string_rl16_ohm"] * beta / (1 - beta),
         "a0": figures["ota_a0"],
         "fu_hz": figures["ota_fu_hz"],
-        "noise_nv": figures["vn_nv"],
         "offset_mv": figures["vos_mv"],
     }
     for tap in TAPS:
         values[f"rl{tap}_ohm"] = figures[f"string_rl{tap}_ohm"]
         values[f"fs{tap}_hz"] = figures[f"string_pole{tap}_hz"]
+        values[f"noise{tap}_nv"] = figures[f"vn_nv_g{tap}"]
     for name, value in values.items():
         if name != "offset_mv" and not value > 0:
             raise BenchError(f"parameter {name} is {value}, not positive")
@@ -130,6 +143,30 @@ def parameters(figures):
 
 def plusargs(values):
     return [f"+tanlix_{name}={value:.9g}" for name, value in sorted(values.items())]
+
+
+# MODEL NOISE
+def input_density(times, values, gain, band=NOISE_BAND_HZ, least_bins=NOISE_LEAST_BINS):
+    """Input-referred density in nV/rtHz of a zero-input output record, over a band."""
+    if not gain > 0:
+        raise BenchError(f"gain {gain} is not positive")
+    if len(times) < 2 or not times[-1] > times[0]:
+        raise BenchError("record spans no time")
+    width = 1 / (times[-1] - times[0])
+    bins = math.floor(band[1] / width) - math.ceil(band[0] / width) + 1
+    if bins < least_bins:
+        raise BenchError(f"record gives {bins} bins in the noise band, fewer than {least_bins}")
+    try:
+        figures = noise_figures(times, values, band)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    return figures["floor_nv"] / gain
+
+
+def read_gains(log, gains):
+    names = tuple(f"model_gain{gain}" for gain in gains)
+    figures = read_figures(log, names)
+    return {gain: figures[f"model_gain{gain}"] for gain in gains}
 
 
 # ICARUS
@@ -161,21 +198,38 @@ def main():
         handle.write("\n".join(SPICE_INIT) + "\n")
 
     figures = {}
-    for deck, names in DECKS:
-        figures.update(simulate(deck, names, folder, header, netlist))
+    for deck, gain, names, suffix in DECKS:
+        figures.update(simulate(deck, names, folder, header, netlist, gain, suffix))
 
     values = parameters(figures)
     arguments = plusargs(values)
     with open(os.path.join(folder, "tanlix_model.plusargs"), "w") as handle:
         handle.write("\n".join(arguments) + "\n")
 
-    log = run_model(folder, ["+test=gain", f"+gain={GAIN}"] + arguments)
-    model_gain = read_figures(log, ("model_gain",))["model_gain"]
-    circuit_gain = figures["circuit_gain16"]
-    print(f"model_gain16 = {model_gain:.6f}")
-    print(f"circuit_gain16 = {circuit_gain:.6f}")
-    print(f"gain_error_pct = {(model_gain / circuit_gain - 1) * 100:.4f}")
-    print(f"model_gain_error_pct = {(model_gain / GAIN - 1) * 100:.4f}")
+    # one run gives the gain at every code and a zero-input record after each
+    for tap in TAPS:
+        path = os.path.join(folder, f"noise_g{tap}.txt")
+        if os.path.exists(path):
+            os.remove(path)
+    gains = read_gains(run_model(folder, ["+test=noise"] + arguments), TAPS)
+
+    for gain in CIRCUIT_GAINS:
+        print(f"model_gain{gain} = {gains[gain]:.6f}")
+        print(f"circuit_gain{gain} = {figures[f'circuit_gain{gain}']:.6f}")
+    print(f"gain_error_pct = {(gains[GAIN] / figures[f'circuit_gain{GAIN}'] - 1) * 100:.4f}")
+    print(f"model_gain_error_pct = {(gains[GAIN] / GAIN - 1) * 100:.4f}")
+    print(f"gain_error_pct_g32 = {(gains[32] / figures['circuit_gain32'] - 1) * 100:.4f}")
+
+    for gain in TAPS:
+        path = os.path.join(folder, f"noise_g{gain}.txt")
+        try:
+            model_noise = input_density(*read_wave(path), gains[gain])
+        except ValueError as error:
+            raise BenchError(f"noise record at gain {gain}: {error}") from None
+        circuit_noise = figures[f"vn_nv_g{gain}"]
+        print(f"circuit_noise_nv_g{gain} = {circuit_noise:.3f}")
+        print(f"model_noise_nv_g{gain} = {model_noise:.3f}")
+        print(f"noise_error_pct_g{gain} = {(model_noise / circuit_noise - 1) * 100:.2f}")
 
 
 if __name__ == "__main__":

@@ -28,11 +28,12 @@ set hz = "_hz"
 op
 let x = v(vddd)
 set high = "$&x"
-foreach tap 2 4 8 16
+foreach tap 2 4 8 16 32
   alter vsel0 dc = 0
   alter vsel1 dc = 0
   alter vsel2 dc = 0
   alter vsel3 dc = 0
+  alter vsel4 dc = 0
   if $tap = 2
     alter vsel0 dc = $high
   end
@@ -44,6 +45,9 @@ foreach tap 2 4 8 16
   end
   if $tap = 16
     alter vsel3 dc = $high
+  end
+  if $tap = 32
+    alter vsel4 dc = $high
   end
   alter vod dc = -0.2
   op

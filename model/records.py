@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 from thd import read_wave, thd_dbc  # noqa: E402
 
 SOURCES = ("model/tanlix_model.sv", "model/tanlix_model_tb.sv")
-GAINS = (2, 4, 8, 16)
+GAINS = (2, 4, 8, 16, 32)
 FULL_SCALE_V = 0.8             # differential peak to peak at the input, gain 2
 FUNDAMENTAL_HZ = 100e3
 NOISE_BAND_HZ = (10e3, 500e3)  # well below the poles, so the floor is flat there

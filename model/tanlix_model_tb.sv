@@ -5,19 +5,21 @@ module tanlix_model_tb;
 
   localparam real VCM = 1.65;
   localparam real SAMPLE_NS = 10.0;   // record and averaging interval
+  localparam integer SAMPLES_PER_MEAN = 10;   // noise records hold 100 ns means
 
   real inp = VCM, inn = VCM, outp, outn;
-  logic [3:0] sel = 4'b0001;
+  logic [4:0] sel = 5'b00001;
 
   tanlix_model dut (.inp(inp), .inn(inn), .sel(sel), .outp(outp), .outn(outn));
 
   // HELPERS
-  function automatic logic [3:0] code(input integer gain);
+  function automatic logic [4:0] code(input integer gain);
     case (gain)
-      2:  return 4'b0001;
-      4:  return 4'b0010;
-      8:  return 4'b0100;
-      16: return 4'b1000;
+      2:  return 5'b00001;
+      4:  return 5'b00010;
+      8:  return 5'b00100;
+      16: return 5'b01000;
+      32: return 5'b10000;
       default: $fatal(1, "no gain code for %0d", gain);
     endcase
   endfunction
@@ -64,14 +66,39 @@ module tanlix_model_tb;
     $fclose(file);
   endtask
 
+  // Each sample is the mean of the 10 ns readings over its interval. The
+  // mean nulls the noise that sampling would fold back from multiples of
+  // the sample rate, and keeps the file and its transform small.
+  task automatic record_means(input string path, input real span_ns);
+    integer file, count, reading;
+    real sum;
+    file = $fopen(path, "w");
+    if (file == 0) $fatal(1, "cannot write %s", path);
+    for (count = 0; count <= span_ns / (SAMPLE_NS * SAMPLES_PER_MEAN); count++) begin
+      sum = 0.0;
+      for (reading = 0; reading < SAMPLES_PER_MEAN; reading++) begin
+        sum += outp - outn;
+        #(SAMPLE_NS);
+      end
+      $fwrite(file, "%.9e %.12e\n", count * SAMPLE_NS * SAMPLES_PER_MEAN * 1.0e-9, sum / SAMPLES_PER_MEAN);
+    end
+    $fclose(file);
+  endtask
+
   // SINE DRIVE
   real amplitude = 0.0, frequency_hz = 100.0e3;
 
-  always #1 if (amplitude != 0.0) drive(amplitude * $sin(2.0 * 3.14159265358979 * frequency_hz * $realtime * 1.0e-9));
+  // the drive only wakes once a sine is asked for, since a 1 ns event costs
+  // as much as the model's own step
+  initial begin
+    wait (amplitude != 0.0);
+    forever #1 drive(amplitude * $sin(2.0 * 3.14159265358979 * frequency_hz * $realtime * 1.0e-9));
+  end
 
   // TESTS
   // +test=gain +gain=N    DC gain at one code
   // +test=sweep           DC gain at every code, then a zero-input record at each
+  // +test=noise           DC gain at every code, then 1.024 ms of 100 ns means at zero input
   // +test=spectrum        gain 2, 0.8 Vpp differential at 100 kHz, 64 periods
   string test;
   integer gain;
@@ -84,12 +111,20 @@ module tanlix_model_tb;
       measure_gain(gain, measured);
       $display("model_gain = %.6f", measured);
     end else if (test == "sweep") begin
-      for (gain = 2; gain <= 16; gain *= 2) begin
+      for (gain = 2; gain <= 32; gain *= 2) begin
         measure_gain(gain, measured);
         $display("model_gain%0d = %.6f", gain, measured);
         drive(0.0);
         #2000;
         record($sformatf("noise_g%0d.txt", gain), 640000.0);
+      end
+    end else if (test == "noise") begin
+      for (gain = 2; gain <= 32; gain *= 2) begin
+        measure_gain(gain, measured);
+        $display("model_gain%0d = %.6f", gain, measured);
+        drive(0.0);
+        #2000;
+        record_means($sformatf("noise_g%0d.txt", gain), 1024000.0);
       end
     end else if (test == "spectrum") begin
       sel = code(2);

@@ -25,9 +25,12 @@ def read(path):
 # BLOCK FIGURES OF A CORNER
 BLOCK_FIGURES = {
     "core_transfer": 1.001, "core_r_ohm": 12e3, "ota_a0": 5000.0, "ota_fu_hz": 30e6, "ota_beta16": 0.25,
-    "vn_nv": 28.0, "vos_mv": -1.5,
+    "vos_mv": -1.5,
     "string_rl2_ohm": 24e3, "string_rl4_ohm": 48e3, "string_rl8_ohm": 96e3, "string_rl16_ohm": 192e3,
+    "string_rl32_ohm": 384e3,
     "string_pole2_hz": 4e6, "string_pole4_hz": 3.5e6, "string_pole8_hz": 3.5e6, "string_pole16_hz": 5e6,
+    "string_pole32_hz": 6e6,
+    "vn_nv_g2": 35.0, "vn_nv_g4": 31.0, "vn_nv_g8": 29.0, "vn_nv_g16": 28.0, "vn_nv_g32": 27.5,
 }
 
 
@@ -42,9 +45,9 @@ class Compose(unittest.TestCase):
         self.assertIn("R1 a 0 1k", lines)
 
     def test_every_model_deck_composes_with_one_thread(self):
-        for deck, _ in model.DECKS:
-            with self.subTest(deck=deck):
-                text = model.compose(read(os.path.join(ROOT, "benches", deck)), "h", "n")
+        for deck, gain, _, _ in model.DECKS:
+            with self.subTest(deck=deck, gain=gain):
+                text = model.compose(read(os.path.join(ROOT, "benches", deck)), "h", "n", gain)
                 self.assertIn("set num_threads=1", text)
                 for path in re.findall(r"(?m)^\.include (\S+)", text)[2:]:
                     self.assertTrue(os.path.exists(path), path)
@@ -52,8 +55,16 @@ class Compose(unittest.TestCase):
     def test_bench_fixtures_are_copied_in_with_their_own_includes(self):
         text = model.compose(read(os.path.join(ROOT, "benches", "model_circuit.sp")), "h", "n")
         self.assertNotIn(".include benches/", text)
-        self.assertRegex(text, r"(?m)^ESEL3 sel3 0 vddd 0 ")
+        self.assertRegex(text, r"(?m)^ESEL4 sel4 0 vddd 0 ")
         self.assertRegex(text, r"(?m)^CLOADP outp 0 2p$")
+
+    def test_noise_runs_at_every_gain_and_the_circuit_at_16_and_32(self):
+        noise = sorted(gain for deck, gain, _, _ in model.DECKS if deck == "noise.sp")
+        circuit = sorted(gain for deck, gain, _, _ in model.DECKS if deck == "model_circuit.sp")
+        self.assertEqual(noise, [2, 4, 8, 16, 32])
+        self.assertEqual(circuit, [16, 32])
+        text = model.compose(read(os.path.join(ROOT, "benches", "noise.sp")), "h", "n", 32)
+        self.assertIn(".param gain=32", text.splitlines()[:4])
 
     def test_deck_without_title_fails(self):
         for deck in ("", ".include spice/tanlix.sp\n.end\n"):
@@ -95,6 +106,17 @@ class Parameters(unittest.TestCase):
         self.assertEqual(values["fs4_hz"], 3.5e6)
         self.assertEqual(values["offset_mv"], -1.5)
 
+    def test_noise_density_per_tap(self):
+        values = model.parameters(BLOCK_FIGURES)
+        self.assertEqual([values[f"noise{tap}_nv"] for tap in model.TAPS], [35.0, 31.0, 29.0, 28.0, 27.5])
+        self.assertNotIn("noise_nv", values)
+
+    def test_missing_noise_at_a_gain_fails(self):
+        figures = dict(BLOCK_FIGURES)
+        del figures["vn_nv_g32"]
+        with self.assertRaises(KeyError):
+            model.parameters(figures)
+
     def test_share_outside_zero_to_one_fails(self):
         for beta in (0.0, 1.0, 1.5, -1.0):
             with self.subTest(beta=beta):
@@ -103,7 +125,7 @@ class Parameters(unittest.TestCase):
 
     def test_failed_measure_fails(self):
         # a failed meas leaves the -1 that the decks start from
-        for name in ("ota_fu_hz", "string_pole16_hz", "core_r_ohm"):
+        for name in ("ota_fu_hz", "string_pole16_hz", "core_r_ohm", "string_pole32_hz", "vn_nv_g2"):
             with self.subTest(name=name):
                 with self.assertRaises(model.BenchError):
                     model.parameters(dict(BLOCK_FIGURES, **{name: -1.0}))
@@ -112,7 +134,9 @@ class Parameters(unittest.TestCase):
         arguments = model.plusargs(model.parameters(BLOCK_FIGURES))
         self.assertIn("+tanlix_rl16_ohm=192000", arguments)
         self.assertIn("+tanlix_offset_mv=-1.5", arguments)
-        self.assertEqual(len(arguments), 15)
+        self.assertIn("+tanlix_noise2_nv=35", arguments)
+        self.assertIn("+tanlix_rl32_ohm=384000", arguments)
+        self.assertEqual(len(arguments), 21)
 
 
 class BenchFailures(unittest.TestCase):
@@ -167,8 +191,8 @@ class Model(unittest.TestCase):
         return [(code, float(gain)) for code, gain in re.findall(r"sel=(\w+) gain=(\S+)", log)]
 
     def test_tap_decode_and_lower_gain_wins(self):
-        expected = [("0000", 2), ("0001", 2), ("0010", 4), ("0100", 8), ("1000", 16), ("1010", 4), ("1100", 8),
-                    ("0011", 2), ("1000", 16)]
+        expected = [("00000", 2), ("00001", 2), ("00010", 4), ("00100", 8), ("01000", 16), ("10000", 32),
+                    ("01010", 4), ("01100", 8), ("11000", 16), ("10001", 2), ("00011", 2), ("10000", 32)]
         measured = self.gains(self.run_model())
         self.assertEqual([code for code, _ in measured], [code for code, _ in expected])
         for (code, gain), (_, value) in zip(expected, measured):
@@ -178,16 +202,29 @@ class Model(unittest.TestCase):
     def test_unknown_select_gives_nan_then_recovers(self):
         log = self.run_model()
         self.assertRegex(log, r"unknown outp=nan outn=nan")
-        self.assertAlmostEqual(float(re.search(r"recovered gain=(\S+)", log).group(1)), 16, delta=1e-3)
+        self.assertAlmostEqual(float(re.search(r"recovered gain=(\S+)", log).group(1)), 32, delta=1e-3)
 
     def test_offset_is_referred_to_the_input(self):
         self.assertAlmostEqual(float(re.search(r"offset output=(\S+)", self.run_model()).group(1)), 0, delta=1e-9)
         log = self.run_model("+tanlix_offset_mv=-10")
-        self.assertAlmostEqual(float(re.search(r"offset output=(\S+)", log).group(1)), -0.16, delta=1e-5)
+        self.assertAlmostEqual(float(re.search(r"offset output=(\S+)", log).group(1)), -0.32, delta=1e-5)
 
     def test_plusarg_overrides_a_parameter(self):
         measured = self.gains(self.run_model("+tanlix_rl16_ohm=8"))
         self.assertAlmostEqual(measured[4][1], 8, delta=1e-3)
+
+    def test_noise_density_follows_the_closed_tap(self):
+        for tap in (2, 8, 32):
+            with self.subTest(tap=tap):
+                log = self.run_model(f"+tanlix_noise{tap}_nv=1000")
+                rms = {int(code, 2): float(value) for code, value in re.findall(r"noise sel=(\w+) rms=(\S+)", log)}
+                self.assertEqual(sorted(rms), [1, 2, 4, 8, 16])
+                gain_of = {1: 2, 2: 4, 4: 8, 8: 16, 16: 32}
+                for code, value in rms.items():
+                    if gain_of[code] == tap:
+                        self.assertGreater(value, 1e-6)
+                    else:
+                        self.assertLess(value, 1e-9)
 
 
 # RECORDS
@@ -236,12 +273,71 @@ class Spectra(unittest.TestCase):
             records.periodic_record(times, [0.0] * 100)
 
     def test_gains_of_a_sweep(self):
-        log = "model_gain2 = 1.999\nmodel_gain4 = 3.998\nmodel_gain8 = 7.99\nmodel_gain16 = 15.9\n"
-        self.assertEqual(records.read_gains(log), {2: 1.999, 4: 3.998, 8: 7.99, 16: 15.9})
+        log = "model_gain2 = 1.999\nmodel_gain4 = 3.998\nmodel_gain8 = 7.99\nmodel_gain16 = 15.9\nmodel_gain32 = 31.9\n"
+        self.assertEqual(records.read_gains(log), {2: 1.999, 4: 3.998, 8: 7.99, 16: 15.9, 32: 31.9})
         for broken in (log.replace("model_gain8 = 7.99\n", ""), log.replace("15.9", "nan")):
             with self.subTest(log=broken):
                 with self.assertRaises(ValueError):
                     records.read_gains(broken)
+
+
+# MODEL NOISE FROM ITS OWN OUTPUT
+def white_record(density, gain=1.0, seed=11, step=100e-9, count=10240):
+    """A zero-input output record of white noise: density V/rtHz at the input, one-sided."""
+    generator = random.Random(seed)
+    sigma = density * gain / math.sqrt(2 * step)
+    return uniform([generator.gauss(0, sigma) for _ in range(count + 1)], step)
+
+
+class InputDensity(unittest.TestCase):
+    def test_known_density_within_a_few_percent(self):
+        for gain in (2.0, 32.0):
+            with self.subTest(gain=gain):
+                measured = model.input_density(*white_record(30e-9, gain), gain)
+                self.assertAlmostEqual(measured, 30.0, delta=1.2)
+
+    def test_factor_of_two_shows(self):
+        single = model.input_density(*white_record(30e-9, 16.0), 16.0)
+        double = model.input_density(*white_record(60e-9, 16.0), 16.0)
+        self.assertAlmostEqual(double / single, 2.0, delta=1e-9)
+        # the same record referred by half the gain reads twice as high
+        self.assertAlmostEqual(model.input_density(*white_record(30e-9, 16.0), 8.0) / single, 2.0, delta=1e-9)
+
+    def test_offset_and_out_of_band_tone_stay_out(self):
+        times, values = white_record(30e-9, 4.0)
+        shifted = [value + 0.2 + 0.05 * math.sin(2 * math.pi * 2e6 * time) for time, value in zip(times, values)]
+        self.assertAlmostEqual(model.input_density(times, shifted, 4.0), model.input_density(times, values, 4.0),
+                               delta=0.3)
+
+    def test_short_record_fails(self):
+        with self.assertRaisesRegex(model.BenchError, "bins"):
+            model.input_density(*white_record(30e-9, 2.0, count=2048), 2.0)
+
+    def test_bad_gain_fails(self):
+        for gain in (0.0, -2.0):
+            with self.subTest(gain=gain):
+                with self.assertRaises(model.BenchError):
+                    model.input_density(*white_record(30e-9), gain)
+
+    def test_uneven_record_fails(self):
+        times, values = white_record(30e-9)
+        times[500] += 30e-9
+        with self.assertRaises(model.BenchError):
+            model.input_density(times, values, 1.0)
+
+    def test_missing_or_garbled_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(OSError):
+                model.read_wave(os.path.join(folder, "noise_g2.txt"))
+            path = os.path.join(folder, "noise_g4.txt")
+            times, values = white_record(30e-9)
+            lines = [f"{time:.9e} {value:.12e}" for time, value in zip(times, values)]
+            for broken in (lines[:3000] + ["1.0e-4 nan"] + lines[3001:], lines[:3000] + ["1.0e-4"] + lines[3001:],
+                           lines[:3000] + ["garbled line"] + lines[3001:]):
+                with open(path, "w") as handle:
+                    handle.write("\n".join(broken) + "\n")
+                with self.assertRaises(ValueError):
+                    model.read_wave(path)
 
 
 if __name__ == "__main__":

@@ -10,8 +10,8 @@ module tanlix_ctrl_reset_tb;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
-  logic [1:0] gain = 2'd2;
-  logic [3:0] sel;
+  logic [2:0] gain = 3'd2;
+  logic [4:0] sel;
   logic       checking = 1'b0;
   logic       counting = 1'b0;
   real        inp = VCM + 0.005, inn = VCM - 0.005;
@@ -42,14 +42,14 @@ module tanlix_ctrl_reset_tb;
   // number counts once a clock.
   always @(negedge clk) begin
     if (counting) begin
-      for (int line = 0; line < 4; line++)
+      for (int line = 0; line < 5; line++)
         if ($isunknown(sel[line])) unknown_outputs++;
       if (unknown_real(outp)) unknown_outputs++;
       if (unknown_real(outn)) unknown_outputs++;
     end
   end
 
-  task automatic expect_line(logic [3:0] lines, int clocks, string what);
+  task automatic expect_line(logic [4:0] lines, int clocks, string what);
     repeat (clocks + 1) begin
       if (sel === lines) return;
       @(negedge clk);
@@ -65,43 +65,50 @@ module tanlix_ctrl_reset_tb;
   endtask
 
   initial begin
-    logic [1:0] code;
+    logic [2:0] code;
 
     // Unknown power-up state, clock running, RST_N low. The unknown lines
     // clear during reset, so sel is judged once it has acted.
     repeat (RESET_CLOCKS) @(negedge clk);
     checking = 1'b1;
     counting = 1'b1;
-    if (sel !== 4'b0001) fail("power-up: tap 2 alone not selected");
+    if (sel !== 5'b00001) fail("power-up: tap 2 alone not selected");
     repeat (10) @(negedge clk);
-    if (sel !== 4'b0001) fail("power-up: tap 2 not kept");
+    if (sel !== 5'b00001) fail("power-up: tap 2 not kept");
     #3.0;
     rst_n = 1'b1;
     @(negedge clk);
-    expect_line(4'b0100, SETTLE_CLOCKS + 2, "power-up release at gain 8");
+    expect_line(5'b00100, SETTLE_CLOCKS + 2, "power-up release at gain 8");
     repeat (20) @(negedge clk);
 
     // Every state of the tap lines, target and the reset synchroniser at
     // power-up. Each is written just after a rising edge, so that the
-    // checker takes it as the state before the first reset clock.
-    for (int state = 0; state < 256; state++) begin
+    // checker takes it as the state before the first reset clock. The pins
+    // are released on every code, the reserved ones included, which keep
+    // gain 2.
+    for (int state = 0; state < 1024; state++) begin
       @(posedge clk);
       #2.0;
       checking = 1'b0;
       rst_n = 1'b0;
-      code = state % 4;
-      dut.sel        = state[3:0];
-      dut.target     = state[5:4];
-      dut.reset_sync = state[7:6];
+      code = state % 8;
+      dut.sel        = state[4:0];
+      dut.target     = state[7:5];
+      dut.reset_sync = state[9:8];
       judge_from_reset();
       repeat (RESET_CLOCKS) @(negedge clk);
-      if (sel !== 4'b0001)
+      if (sel !== 5'b00001)
         fail($sformatf("state %0d: tap 2 alone not selected", state));
       gain = code;
       #7.0;
       rst_n = 1'b1;
       @(negedge clk);
-      expect_line(4'b0001 << code, SETTLE_CLOCKS + 2, $sformatf("state %0d: release", state));
+      expect_line(code < 5 ? 5'b00001 << code : 5'b00001, SETTLE_CLOCKS + 2,
+                  $sformatf("state %0d: release", state));
+      if (code >= 5) begin
+        repeat (SETTLE_CLOCKS + 2) @(negedge clk);
+        if (sel !== 5'b00001) fail($sformatf("state %0d: reserved %0d left gain 2", state, code));
+      end
       states++;
     end
 

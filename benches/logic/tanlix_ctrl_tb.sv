@@ -13,8 +13,8 @@ module tanlix_ctrl_tb;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
-  logic [1:0] gain = 2'd0;
-  logic [3:0] sel;
+  logic [2:0] gain = 3'd0;
+  logic [4:0] sel;
   logic       checking = 1'b0;
   real        inp = VCM, inn = VCM;
   real        outp, outn;
@@ -31,11 +31,11 @@ module tanlix_ctrl_tb;
   tap_monitor monitor (.clk(clk), .enable(checking), .sel(sel));
 
   // HELPERS
-  function automatic logic [3:0] line_of(logic [1:0] code);
-    return 4'b0001 << code;
+  function automatic logic [4:0] line_of(logic [2:0] code);
+    return 5'b00001 << code;
   endfunction
 
-  function automatic real gain_of(logic [1:0] code);
+  function automatic real gain_of(logic [2:0] code);
     return 2.0 * (1 << code);
   endfunction
 
@@ -53,7 +53,7 @@ module tanlix_ctrl_tb;
   // Waits for sel to hold the code's line alone, and checks that the new
   // line did not rise before two clocks had passed. sel is sampled half a
   // clock after it moves, so that half clock is taken off the latency.
-  task automatic expect_settled(logic [1:0] code, int clocks, string what, bit after_reset = 0);
+  task automatic expect_settled(logic [2:0] code, int clocks, string what, bit after_reset = 0);
     realtime start = $realtime;
     real latency;
     bit early = 0;
@@ -73,7 +73,7 @@ module tanlix_ctrl_tb;
 
   // Holds for the given clocks and checks that sel does not move.
   task automatic expect_still(int clocks, string what);
-    logic [3:0] held = sel;
+    logic [4:0] held = sel;
     repeat (clocks) begin
       @(negedge clk);
       if (sel !== held) begin
@@ -85,7 +85,7 @@ module tanlix_ctrl_tb;
 
   // Differential output over differential input, from a positive and a
   // negative DC input so that the model's offset cancels.
-  task automatic expect_gain(logic [1:0] code, string what);
+  task automatic expect_gain(logic [2:0] code, string what);
     real high, low, measured;
     inp = VCM + INPUT_DIFF / 2; inn = VCM - INPUT_DIFF / 2;
     #(SETTLE_NS);
@@ -111,7 +111,7 @@ module tanlix_ctrl_tb;
   endtask
 
   // Changes the pins to code at a phase after a rising edge and waits for it.
-  task automatic change(logic [1:0] code, real phase, string what);
+  task automatic change(logic [2:0] code, real phase, string what);
     at_phase(phase);
     gain = code;
     changes++;
@@ -119,30 +119,37 @@ module tanlix_ctrl_tb;
   endtask
 
   // STIMULUS
+  localparam int CODES = 5;        // 0 to 4 select gain 2 to 32, 5 to 7 are reserved
   real phases [4] = '{1.0, 7.5, 13.0, 19.5};
   real widths [6] = '{0.3, 0.9, 1.0, 1.2, 1.5, 1.9};   // clocks
   real skews  [4] = '{0.5, 1.0, 1.5, 1.9};             // clocks
   int  reset_lengths [4] = '{1, 2, 3, 8};              // clocks
 
+  // Changes of more than one bit, and the orders in which their bits may
+  // arrive. 3 to 4 changes all three bits.
+  int skew_pairs [5][2] = '{'{0, 3}, '{1, 2}, '{1, 4}, '{2, 4}, '{3, 4}};
+  int orders [6][3] = '{'{0, 1, 2}, '{0, 2, 1}, '{1, 0, 2}, '{1, 2, 0}, '{2, 0, 1}, '{2, 1, 0}};
+
   initial begin
     int count;
-    logic [1:0] base, other, from, to;
-    logic [3:0] allowed;
-    bit high_first;
+    logic [2:0] base, other, from, to, flips;
+    logic [4:0] allowed;
+    int bits [$];
+    int spread;
 
     // Reset held from power-up, then released at gain 2
     repeat (RESET_CLOCKS) @(negedge clk);
     checking = 1'b1;
     repeat (4) @(negedge clk);
-    if (sel !== 4'b0001) fail("reset: tap 2 alone not selected");
+    if (sel !== 5'b00001) fail("reset: tap 2 alone not selected");
     at_phase(5.0);
     rst_n = 1'b1;
     expect_still(12, "reset release at gain 2");
-    expect_gain(2'd0, "after reset");
+    expect_gain(3'd0, "after reset");
 
     // Every ordered pair of codes
-    for (int from = 0; from < 4; from++) begin
-      for (int to = 0; to < 4; to++) begin
+    for (int from = 0; from < CODES; from++) begin
+      for (int to = 0; to < CODES; to++) begin
         if (to == from) continue;
         if (gain != from) change(from, phases[count % 4], "setup");
         change(to, phases[(count + 1) % 4], $sformatf("%0d to %0d", from, to));
@@ -151,8 +158,21 @@ module tanlix_ctrl_tb;
       end
     end
 
+    // Reserved codes from every gain, held, then back to a valid code
+    for (int code = 0; code < CODES; code++) begin
+      for (int reserved = CODES; reserved < 8; reserved++) begin
+        if (gain != code) change(code, phases[reserved % 4], "setup");
+        at_phase(phases[(code + reserved) % 4]);
+        gain = reserved;
+        expect_still(12, $sformatf("reserved %0d at %0d", reserved, code));
+        if (reserved == 7) expect_gain(code, $sformatf("reserved %0d at %0d", reserved, code));
+        change((code + reserved - 4) % CODES, 4.0,
+               $sformatf("reserved %0d to %0d", reserved, (code + reserved - 4) % CODES));
+      end
+    end
+
     // Repeats of the code in force
-    for (int code = 0; code < 4; code++) begin
+    for (int code = 0; code < CODES; code++) begin
       change(code, 3.0, "setup");
       repeat (3) begin
         at_phase(11.0);
@@ -161,12 +181,12 @@ module tanlix_ctrl_tb;
       end
     end
 
-    // Glitches shorter than two clocks
+    // Glitches shorter than two clocks, to every other value of the pins
     foreach (widths[w]) begin
       foreach (phases[p]) begin
-        for (int glitch = 1; glitch < 4; glitch++) begin
-          base = (w + p) % 4;
-          other = (base + glitch) % 4;
+        for (int glitch = 1; glitch < 8; glitch++) begin
+          base = (w + p) % CODES;
+          other = base ^ glitch;
           if (gain != base) change(base, 2.0, "setup");
           at_phase(phases[p]);
           gain = other;
@@ -177,40 +197,53 @@ module tanlix_ctrl_tb;
       end
     end
 
-    // Both bits changed with a skew, either bit first
+    // Changes of several bits with a skew, the bits in every order. The
+    // first and last bits arrive the skew apart, any middle one halfway.
     foreach (skews[s]) begin
-      for (int pair = 0; pair < 4; pair++) begin
-        from = pair[0] ? 2'd1 : 2'd0;
-        to = ~from;
-        high_first = pair[1];
-        if (gain != from) change(from, 4.0, "setup");
-        allowed = line_of(from) | line_of(to);
-        at_phase(phases[s]);
-        fork
-          begin
-            gain[high_first ? 1 : 0] = to[high_first ? 1 : 0];
-            #(skews[s] * PERIOD);
-            gain = to;
+      foreach (skew_pairs[pair]) begin
+        for (int direction = 0; direction < 2; direction++) begin
+          from = skew_pairs[pair][direction];
+          to = skew_pairs[pair][1 - direction];
+          flips = from ^ to;
+          foreach (orders[order]) begin
+            // a two-bit change takes the two orders whose unchanged bit comes last
+            if (flips != 3'b111 && flips[orders[order][2]]) continue;
+            bits.delete();
+            for (int position = 0; position < 3; position++)
+              if (flips[orders[order][position]]) bits.push_back(orders[order][position]);
+            if (gain != from) change(from, 4.0, "setup");
+            allowed = line_of(from) | line_of(to);
+            at_phase(phases[s]);
+            fork
+              begin
+                spread = bits.size() - 1;
+                foreach (bits[position]) begin
+                  if (position > 0) #(skews[s] * PERIOD / spread);
+                  gain[bits[position]] = to[bits[position]];
+                end
+              end
+              begin
+                repeat (SETTLE_CLOCKS + 2) begin
+                  @(negedge clk);
+                  if ((sel & ~allowed) != 0)
+                    fail($sformatf("skew of %0.1f clocks, %0d to %0d: code between taken", skews[s], from, to));
+                end
+              end
+            join
+            if (sel !== line_of(to))
+              fail($sformatf("skew of %0.1f clocks, %0d to %0d: not settled", skews[s], from, to));
+            changes++;
           end
-          begin
-            repeat (SETTLE_CLOCKS + 2) begin
-              @(negedge clk);
-              if ((sel & ~allowed) != 0)
-                fail($sformatf("skew of %0.1f clocks, %0d to %0d: code between taken", skews[s], from, to));
-            end
-          end
-        join
-        if (sel !== line_of(to))
-          fail($sformatf("skew of %0.1f clocks, %0d to %0d: not settled", skews[s], from, to));
-        expect_gain(to, $sformatf("skew of %0.1f clocks", skews[s]));
+          expect_gain(to, $sformatf("skew of %0.1f clocks, %0d to %0d", skews[s], from, to));
+        end
       end
     end
 
     // Reset in mid-change, at every clock of it and for several lengths
     for (int delay = 0; delay < 8; delay++) begin
       foreach (reset_lengths[r]) begin
-        from = (delay + r) % 4;
-        to = (from + 1 + r % 3) % 4;
+        from = (delay + r) % CODES;
+        to = (from + 1 + (delay + r) % 4) % CODES;
         if (gain != from) change(from, 6.0, "setup");
         at_phase(9.0);
         gain = to;
@@ -219,7 +252,7 @@ module tanlix_ctrl_tb;
         rst_n = 1'b0;
         for (int clock = 1; clock <= reset_lengths[r]; clock++) begin
           @(negedge clk);
-          if (clock == RESET_CLOCKS && sel !== 4'b0001)
+          if (clock == RESET_CLOCKS && sel !== 5'b00001)
             fail($sformatf("reset %0d clocks into %0d to %0d: tap 2 alone not selected", delay, from, to));
         end
         at_phase(3.0);
@@ -228,18 +261,28 @@ module tanlix_ctrl_tb;
       end
     end
 
-    // Reset held long at gain 16, then released
-    if (gain != 2'd3) change(2'd3, 5.0, "setup");
+    // Reset held long at gain 32, then released
+    if (gain != 3'd4) change(3'd4, 5.0, "setup");
     at_phase(8.0);
     rst_n = 1'b0;
     repeat (RESET_CLOCKS) @(negedge clk);
-    if (sel !== 4'b0001) fail("reset held: tap 2 alone not selected");
-    expect_gain(2'd0, "reset held");
-    if (sel !== 4'b0001) fail("reset held: tap 2 not kept");
+    if (sel !== 5'b00001) fail("reset held: tap 2 alone not selected");
+    expect_gain(3'd0, "reset held");
+    if (sel !== 5'b00001) fail("reset held: tap 2 not kept");
     at_phase(12.0);
     rst_n = 1'b1;
-    expect_settled(2'd3, SETTLE_CLOCKS, "release at gain 16");
-    expect_gain(2'd3, "release at gain 16");
+    expect_settled(3'd4, SETTLE_CLOCKS, "release at gain 32");
+    expect_gain(3'd4, "release at gain 32");
+
+    // Reset released with a reserved code on the pins, which keeps gain 2
+    at_phase(8.0);
+    rst_n = 1'b0;
+    gain = 3'd6;
+    repeat (RESET_CLOCKS) @(negedge clk);
+    at_phase(12.0);
+    rst_n = 1'b1;
+    expect_still(12, "release at reserved 6");
+    if (sel !== 5'b00001) fail("release at reserved 6: gain 2 not kept");
 
     repeat (4) @(negedge clk);
     failures += monitor.failures;
@@ -252,7 +295,7 @@ module tanlix_ctrl_tb;
 
   // After a release the pins' code must be reached as after any change,
   // once the reset synchroniser has let go.
-  task automatic expect_settled_after_reset(logic [1:0] code, string what);
+  task automatic expect_settled_after_reset(logic [2:0] code, string what);
     repeat (2) @(posedge clk);
     expect_settled(code, SETTLE_CLOCKS, what, 1);
   endtask

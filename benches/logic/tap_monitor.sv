@@ -1,21 +1,21 @@
-// Make-before-break checker on the four tap lines, sampled once a clock.
+// Make-before-break checker on the five tap lines, sampled once a clock.
 `timescale 1ns/1ps
 module tap_monitor (
   input logic       clk,
   input logic       enable,   // high once reset has acted
-  input logic [3:0] sel
+  input logic [4:0] sel
 );
 
   int failures = 0;
   int overlaps = 0;           // clocks with two lines high
 
-  logic [3:0] previous;
+  logic [4:0] previous;
   logic       previous_valid = 1'b0;
 
   // Closed taps as the level shifters decode them: tap 2 on SEL0 or on no
   // other line high.
-  function automatic logic [3:0] closed_taps(logic [3:0] lines);
-    return {lines[3:1], lines[0] | (lines[3:1] == 3'b000)};
+  function automatic logic [4:0] closed_taps(logic [4:0] lines);
+    return {lines[4:1], lines[0] | (lines[4:1] == 4'b0000)};
   endfunction
 
   task automatic fail(string what);
@@ -36,11 +36,11 @@ module tap_monitor (
         if ($countones(sel) == 2)
           overlaps++;
         if (previous_valid) begin
-          if ((closed_taps(sel) & closed_taps(previous)) == 4'b0000)
+          if ((closed_taps(sel) & closed_taps(previous)) == 5'b00000)
             fail("no tap closed across the clock");
           if ($countones(sel) == 2 && $countones(previous) == 2)
             fail("two lines high for more than one clock");
-          if ((sel & ~previous) != 4'b0000 && (previous & ~sel) != 4'b0000)
+          if ((sel & ~previous) != 5'b00000 && (previous & ~sel) != 5'b00000)
             fail("a line rose on the clock another fell");
         end
       end
