@@ -163,6 +163,14 @@ def input_density(times, values, gain, band=NOISE_BAND_HZ, least_bins=NOISE_LEAS
     return figures["floor_nv"] / gain
 
 
+def record_density(path, gain):
+    """input_density of the record that the model's noise test wrote."""
+    try:
+        return input_density(*read_wave(path), gain)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"noise record {os.path.basename(path)}: {error}") from None
+
+
 def read_gains(log, gains):
     names = tuple(f"model_gain{gain}" for gain in gains)
     figures = read_figures(log, names)
@@ -213,24 +221,22 @@ def main():
             os.remove(path)
     gains = read_gains(run_model(folder, ["+test=noise"] + arguments), TAPS)
 
+    # every figure is worked out before any is printed, so a failure prints none
+    results = []
     for gain in CIRCUIT_GAINS:
-        print(f"model_gain{gain} = {gains[gain]:.6f}")
-        print(f"circuit_gain{gain} = {figures[f'circuit_gain{gain}']:.6f}")
-    print(f"gain_error_pct = {(gains[GAIN] / figures[f'circuit_gain{GAIN}'] - 1) * 100:.4f}")
-    print(f"model_gain_error_pct = {(gains[GAIN] / GAIN - 1) * 100:.4f}")
-    print(f"gain_error_pct_g32 = {(gains[32] / figures['circuit_gain32'] - 1) * 100:.4f}")
-
+        results += [(f"model_gain{gain}", f"{gains[gain]:.6f}"),
+                    (f"circuit_gain{gain}", f"{figures[f'circuit_gain{gain}']:.6f}")]
+    results += [("gain_error_pct", f"{(gains[GAIN] / figures[f'circuit_gain{GAIN}'] - 1) * 100:.4f}"),
+                ("model_gain_error_pct", f"{(gains[GAIN] / GAIN - 1) * 100:.4f}"),
+                ("gain_error_pct_g32", f"{(gains[32] / figures['circuit_gain32'] - 1) * 100:.4f}")]
     for gain in TAPS:
-        path = os.path.join(folder, f"noise_g{gain}.txt")
-        try:
-            model_noise = input_density(*read_wave(path), gains[gain])
-        except ValueError as error:
-            raise BenchError(f"noise record at gain {gain}: {error}") from None
+        model_noise = record_density(os.path.join(folder, f"noise_g{gain}.txt"), gains[gain])
         circuit_noise = figures[f"vn_nv_g{gain}"]
-        print(f"circuit_noise_nv_g{gain} = {circuit_noise:.3f}")
-        print(f"model_noise_nv_g{gain} = {model_noise:.3f}")
-        print(f"noise_error_pct_g{gain} = {(model_noise / circuit_noise - 1) * 100:.2f}")
-
+        results += [(f"circuit_noise_nv_g{gain}", f"{circuit_noise:.3f}"),
+                    (f"model_noise_nv_g{gain}", f"{model_noise:.3f}"),
+                    (f"noise_error_pct_g{gain}", f"{(model_noise / circuit_noise - 1) * 100:.2f}")]
+    for name, value in results:
+        print(f"{name} = {value}")
 
 if __name__ == "__main__":
     try:

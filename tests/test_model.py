@@ -327,18 +327,21 @@ class InputDensity(unittest.TestCase):
 
     def test_missing_or_garbled_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaises(OSError):
-                model.read_wave(os.path.join(folder, "noise_g2.txt"))
             path = os.path.join(folder, "noise_g4.txt")
-            times, values = white_record(30e-9)
+            with self.assertRaisesRegex(model.BenchError, "noise_g4.txt"):
+                model.record_density(path, 4.0)
+            times, values = white_record(30e-9, 4.0)
             lines = [f"{time:.9e} {value:.12e}" for time, value in zip(times, values)]
-            for broken in (lines[:3000] + ["1.0e-4 nan"] + lines[3001:], lines[:3000] + ["1.0e-4"] + lines[3001:],
-                           lines[:3000] + ["garbled line"] + lines[3001:]):
+            with open(path, "w") as handle:
+                handle.write("\n".join(lines) + "\n")
+            self.assertAlmostEqual(model.record_density(path, 4.0), model.input_density(times, values, 4.0),
+                                   delta=1e-6)
+            for broken in (lines[:3000] + ["3.0e-4 nan"] + lines[3001:], lines[:3000] + ["3.0e-4"] + lines[3001:],
+                           lines[:3000] + ["garbled line"] + lines[3001:], lines[:3000]):
                 with open(path, "w") as handle:
                     handle.write("\n".join(broken) + "\n")
-                with self.assertRaises(ValueError):
-                    model.read_wave(path)
-
+                with self.assertRaises(model.BenchError):
+                    model.record_density(path, 4.0)
 
 if __name__ == "__main__":
     unittest.main()
