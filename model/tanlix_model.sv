@@ -89,7 +89,7 @@ module tanlix_model #(
   // CLOSED LOOP
   // beta is the share of the output that the bleed leaves at the OTA inputs.
   // The pole factors are worked out here, once a tap changes, because the
-  // two exponentials per step were most of the model's run time.
+  // two exponentials per step took about a third of the model's run time.
   real rl_ohm, string_pole_hz, noise_nv, beta, gain, loop_pole_hz;
   real string_factor, loop_factor, noise_scale;
 
