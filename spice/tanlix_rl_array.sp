@@ -14,6 +14,24 @@ Xwell_tie WELL ONB TAP WELL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.
 Xwell_up WELL ON VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; own well at VDDA, long to keep leakage out of the tap
 .ends tanlix_rl_switch
 
+* SWITCH FOR THE GAIN-32 FEEDBACK CAPACITOR
+* Cf32 joins the string only while tap 32 is selected. Left across the idle
+* pieces at the lower gains, it would reach the virtual ground nearly in full
+* and cut the gain-16 bandwidth by a quarter. While it is out, the reset
+* switch holds its plate at OUT, because a floating plate drifts up to VDDA
+* and would dump about 0.1 pC into SUM when tap 32 closes.
+.subckt tanlix_rl_cf_switch TAP PLATE OUT ON ONB VDDA
+* series switch, wells as in the tap switches
+Xseries PLATE ONB TAP WELL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5.0k at ss 85 C, a pole near 300 MHz with Cf32
+Xwell_tie WELL ONB TAP WELL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xwell_up WELL ON VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* plate reset to OUT, well at OUT while on and at VDDA while off
+Xreset PLATE ON OUT RWELL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 23k at ss 85 C, only holds the plate
+Xreset_tie RWELL ON OUT RWELL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreset_up RWELL ONB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends tanlix_rl_cf_switch
+
 * ONE SIDE OF THE FEEDBACK STRING
 .subckt tanlix_rl_side OUT SUM SEN ON2 ONB2 ON4 ONB4 ON8 ONB8 ON16 ONB16 ON32 ONB32 VDDA VSSA
 * 64 half-length pieces of about 3k, taps after 4, 8, 16, 32 and 64 pieces.
@@ -92,15 +110,20 @@ XS16 TAP16 SUM SEN ON16 ONB16 VDDA tanlix_rl_switch
 XS32 TAP32 SUM SEN ON32 ONB32 VDDA tanlix_rl_switch
 
 * feedback capacitors
-* Cf times the tap resistance is the same at every tap. All four stay
+* Cf times the tap resistance is the same at taps 2 to 16. These four stay
 * connected, so at gain 16 they add up along the string and the closed-loop
-* pole sits near 1/(2 pi 98k 0.38 pF). These values give at least 2.6 MHz
-* at every gain at ss_hot
-* and 80 deg of loop phase margin (ac and dm_loop benches).
+* pole sits near 1/(2 pi 98k 0.38 pF).
 XCF2 OUT TAP2 sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 ; 1.49 pF
 XCF4 OUT TAP4 sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2 ; 0.75 pF
 XCF8 OUT TAP8 sky130_fd_pr__cap_mim_m3_1 w=13.55 l=13.55 ; 0.38 pF
 XCF16 OUT TAP16 sky130_fd_pr__cap_mim_m3_1 w=9.55 l=9.55 ; 0.19 pF
+
+* At gain 32 the lower four reach SUM only through 32 or more pieces and
+* leave a 2.4 to 3.9 dB peak, so Cf32 is sized alone against 64 pieces and
+* switched in at gain 32 only. 0.10 pF keeps the peak below 0.1 dB and
+* the bandwidth above 3.8 MHz at every corner.
+XCF32 OUT PLATE32 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.10 pF
+XSC32 TAP32 PLATE32 OUT ON32 ONB32 VDDA tanlix_rl_cf_switch
 .ends tanlix_rl_side
 
 * LEVEL SHIFTER
