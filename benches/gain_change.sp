@@ -25,6 +25,7 @@ VGAIN0 gain0 0 pwl(0 0 12.5u 0 12.502u {vddd} 42.5u {vddd} 42.502u 0)
 * and grows at i/C_SUM when none is.
 BTAPS taps 0 v=(v(xdut.xrl.onb2) < 0.5 ? 1 : 0) + (v(xdut.xrl.onb4) < 0.5 ? 1 : 0)
 + + (v(xdut.xrl.onb8) < 0.5 ? 1 : 0) + (v(xdut.xrl.onb16) < 0.5 ? 1 : 0)
++ + (v(xdut.xrl.onb32) < 0.5 ? 1 : 0)
 BFORCE force 0 v=max(abs(v(xdut.sump)-v(xdut.senp)), abs(v(xdut.sumn)-v(xdut.senn)))
 
 .tran 10n 70u 0 10n

@@ -99,11 +99,24 @@ class GainPieces(unittest.TestCase):
         for words in gain + string:
             self.assertEqual(self.size(words), {"w": "2.85", "l": "25.65"}, " ".join(words))
 
-    def test_gain_sixteen_is_a_ratio_of_counts(self):
+    def test_every_tap_is_a_ratio_of_counts(self):
         resistor = [words for words in self.pieces("tanlix_core.sp", "tanlix_core") if words[0].upper().startswith(("XRP", "XRN"))]
         side = self.pieces("tanlix_rl_array.sp", "tanlix_rl_side")
         self.assertEqual(len(resistor), 4)
-        self.assertEqual(2 * len(side) / len(resistor), 16)
+
+        # walk the string from OUT, one piece at a time
+        following = {words[1].upper(): words[2].upper() for words in side}
+        self.assertEqual(len(following), len(side))
+        node, count, taps = "OUT", 0, {}
+        while node in following:
+            node, count = following[node], count + 1
+            if node.startswith("TAP"):
+                taps[node] = count
+        self.assertEqual(count, len(side))
+        self.assertEqual(sorted(taps), ["TAP16", "TAP2", "TAP32", "TAP4", "TAP8"])
+        for tap, pieces in taps.items():
+            with self.subTest(tap=tap):
+                self.assertEqual(2 * pieces / len(resistor), int(tap[3:]))
 
 
 class Corners(unittest.TestCase):
@@ -152,9 +165,9 @@ class Decks(unittest.TestCase):
         text = with_bench_includes("benches/ctrl.inc")
         self.assertRegex(text, r"(?m)^\.model to_pins dac_bridge\(out_low=0 out_high=\{vddd\}")
         self.assertRegex(text, r"(?m)^\.model to_logic adc_bridge\(in_low=\{0\.3\*vddd\} in_high=\{0\.7\*vddd\}\)")
-        for line in range(4):
+        for line in range(5):
             self.assertRegex(text, rf"(?m)^RSEL{line} drive{line} sel{line} 1k\b")
-        for deck in ("benches/tran.sp", "benches/gain_change.sp"):
+        for deck in ("benches/tran.sp", "benches/gain_change.sp", "benches/gain_change_g32.sp"):
             with self.subTest(deck=deck):
                 text = with_bench_includes(deck)
                 self.assertIn(".include benches/ctrl.inc", text)
