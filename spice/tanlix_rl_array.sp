@@ -17,9 +17,10 @@ Xwell_up WELL ON VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 
 * SWITCH FOR THE GAIN-32 FEEDBACK CAPACITOR
 * Cf32 joins the string only while tap 32 is selected. Left across the idle
 * pieces at the lower gains, it would reach the virtual ground nearly in full
-* and cut the gain-16 bandwidth by a quarter. While it is out, the reset
-* switch holds its plate at OUT, because a floating plate drifts up to VDDA
-* and would dump about 0.1 pC into SUM when tap 32 closes.
+* and cut the gain-16 bandwidth by 30 %. While it is out, the reset switch
+* holds its plate at OUT. Left floating, the plate rose to 3.48 V at tt,
+* above VDDA, and the charge it brings to SUM at closing would depend on the
+* gain history.
 .subckt tanlix_rl_cf_switch TAP PLATE OUT ON ONB VDDA
 * series switch, wells as in the tap switches
 Xseries PLATE ONB TAP WELL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5.0k at ss 85 C, a pole near 300 MHz with Cf32
