@@ -1,8 +1,10 @@
 * REFERENCES
 IREF 0 iref 20u
 RIREF iref 0 10meg
+* the pin may be driven from a divider of up to 100 kOhm
+.param rvcm=1k
 VCMREF vcm_src 0 1.65
-RVCM vcm_src vcm 1k
+RVCM vcm_src vcm {rvcm}
 
 * ADC SAMPLING CAPACITORS
 CLOADP outp 0 2p

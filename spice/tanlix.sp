@@ -5,7 +5,7 @@ XLOADP LOADP ERRP VBPC VDDA VSSA tanlix_core_load
 XLOADN LOADN ERRN VBPC VDDA VSSA tanlix_core_load
 XBIAS IREF VCM NREF NREF AP AN CR UP UN SUMP SUMN VBPC IOTA ICMFB VBOOST VDDA VSSA tanlix_bias
 XOTA SENN SENP OUTP OUTN VCMC IOTA VBOOST OCG OCG VDDA VSSA tanlix_ota
-XCMFB OUTP OUTN SENP SENN VCM VCMC ICMFB VDDA VSSA tanlix_cmfb
+XCMFB OUTP OUTN SENP SENN VCM VCMC ICMFB VCMB VCMB VDDA VSSA tanlix_cmfb
 XRL OUTP OUTN SUMP SUMN SENP SENN SEL0 SEL1 SEL2 SEL3 SEL4 VDDD VDDA VSSA tanlix_rl_array
 
 * WIRE LOADS
@@ -22,5 +22,6 @@ CWOUTP OUTP VSSA 60f
 CWOUTN OUTN VSSA 60f
 CWCR CR VSSA 20f
 CWVCMC VCMC VSSA 20f
+CWVCMB VCMB VSSA 20f
 
 .ends tanlix

@@ -2,7 +2,7 @@
 * ICMFB takes 10 uA sourced by tanlix_bias. VCMC is the diode of a PMOS mirror
 * into the OTA's first-stage loads: when the output common mode rises, VCMC
 * falls, the loads pull the first stage up and the PMOS second stage turns down.
-.subckt tanlix_cmfb OUTP OUTN SENP SENN VCM VCMC ICMFB VDDA VSSA
+.subckt tanlix_cmfb OUTP OUTN SENP SENN VCM VCMC ICMFB VCMB VCMBS VDDA VSSA
 
 * OUTPUT COMMON-MODE SENSE
 * about 200 kOhm a side, so the gain-2 string still dominates the load
@@ -43,8 +43,26 @@ XTMB TRIM TMD VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd
 * to VDDA, so TRIM starts high and XTRIM starts off at power-up
 XCT1 TRIM VDDA sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
+* BLEED RETURN BUFFER
+* Unity-gain copy of VCM at VCMB, the bleeds' only return. The bleeds carry
+* the summing nodes' common-mode current, which through the VCM pin's source
+* resistance moved every VCM-referenced bias and made the common-mode loop
+* positive at DC. VCMBS is the amplifier's input, joined to VCMB one level up
+* so that a testbench can break the loop there.
+XBT BT ICMFB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA
+XB1 BX VCM BT VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB2 BY VCMBS BT VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBL1 BY BY VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBL2 BX BY VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* second stage at eight times the load density, 40 uA into a 40 uA sink,
+* so the buffer can sink the bleeds' common-mode current at gain 32
+XBO VCMB BX VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBS VCMB ICMFB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBRZ BX BZ VSSA sky130_fd_pr__res_high_po w=2.85 l=10
+XBCC BZ VCMB sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
 * SUMMING-NODE BLEED
-* Rb, 48 kOhm of eight units from each sense node to VCM: the only DC path
+* Rb, 48 kOhm of eight units from each sense node to VCMB: the only DC path
 * that defines the summing nodes' common mode when the string is idle
 XRBP1 SENP BP1 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
 XRBP2 BP1 BP2 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
@@ -53,7 +71,7 @@ XRBP4 BP3 BP4 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
 XRBP5 BP4 BP5 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
 XRBP6 BP5 BP6 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
 XRBP7 BP6 BP7 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XRBP8 BP7 VCM VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XRBP8 BP7 VCMB VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
 XRBN1 SENN BN1 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
 XRBN2 BN1 BN2 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
 XRBN3 BN2 BN3 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
@@ -61,6 +79,6 @@ XRBN4 BN3 BN4 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
 XRBN5 BN4 BN5 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
 XRBN6 BN5 BN6 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
 XRBN7 BN6 BN7 VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
-XRBN8 BN7 VCM VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
+XRBN8 BN7 VCMB VSSA sky130_fd_pr__res_high_po w=2.85 l=51.3
 
 .ends tanlix_cmfb

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import tempfile
+import tomllib
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -17,6 +18,7 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S*)\s*$")
 COMPLAINT = re.compile(r"^\s*(error|warning)\b", re.I | re.M)
 PROBE_SOURCES = ("VSAP", "VSAN", "VTP", "VTN", "ITP", "ITN")
 LOOP_FIGURES = ("pm_deg", "pm_p_deg", "pm_n_deg", "crossover_mhz", "dc_gain_db")
+LOOP_BENCHES = ("dm_loop", "cm_loop", "core_loop", "bias_loop", "ota_booster_loop", "vcm_buffer_loop")
 GAIN_ERRORS = ("gain_error_pct", "gain_error_pct_iref16", "gain_error_pct_iref24")
 
 
@@ -32,7 +34,8 @@ def control_block(deck):
     return match.group(0)
 
 
-def simulate(title, netlist, control):
+def simulate(title, netlist, control, post=None):
+    # post: arguments of a script run in the deck's folder, as signoff runs a bench's post
     with tempfile.TemporaryDirectory() as folder:
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write("\n".join(SPICE_INIT) + "\n")
@@ -40,12 +43,20 @@ def simulate(title, netlist, control):
             handle.write(f"{title}\n{netlist}\n{control}\n.end\n")
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
                                 text=True, timeout=60)
+        log = result.stdout + result.stderr
+        if post:
+            script = subprocess.run(["python3"] + post, cwd=folder, capture_output=True, text=True, timeout=60)
+            result.stdout += script.stdout
+            log += script.stdout + script.stderr
+            post_code = script.returncode
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = match.group(2)
-    return result.stdout + result.stderr, figures
+    if post:
+        return log, figures, post_code
+    return log, figures
 
 
 def number(figures, name):
@@ -96,10 +107,12 @@ def phase_margin_deg(side):
 
 
 def gain_db(side):
-    return 20 * math.log10(abs(loop_gain(side, 1e3)))
+    return 20 * math.log10(abs(loop_gain(side, 1.0)))
 
 
 class CoreLoop(DeckCase):
+    # the deck's control block writes both sides' curves, and loop_margin.py
+    # judges them as the bench's post does
     def run_deck(self, side_p, side_n):
         # The probe sources are taken from the deck as well, because the
         # control block's signs follow their orientation.
@@ -109,11 +122,14 @@ class CoreLoop(DeckCase):
         parameters = [f".param {name}_{suffix}={value!r}"
                       for suffix, side in (("p", side_p), ("n", side_n)) for name, value in side.items()]
         netlist = "\n".join(parameters + [read(os.path.join(CASES, "core_loop_sides.sp"))] + probe)
-        return simulate("Synthetic loops for the core_loop control block", netlist, control_block("core_loop.sp"))
+        return simulate("Synthetic loops for the core_loop control block", netlist, control_block("core_loop.sp"),
+                        post=[os.path.join(BENCHES, "loop_margin.py"), "p=core_loop_gain_p.txt",
+                              "n=core_loop_gain_n.txt"])
 
     def check_figures(self, side_p, side_n):
-        log, figures = self.run_deck(side_p, side_n)
+        log, figures, code = self.run_deck(side_p, side_n)
         self.assertClean(log)
+        self.assertEqual(code, 0, log)
         worse = side_p if phase_margin_deg(side_p) < phase_margin_deg(side_n) else side_n
         self.assertAlmostEqual(self.figure(figures, "pm_p_deg"), phase_margin_deg(side_p), delta=0.3)
         self.assertAlmostEqual(self.figure(figures, "pm_n_deg"), phase_margin_deg(side_n), delta=0.3)
@@ -132,16 +148,46 @@ class CoreLoop(DeckCase):
         self.assertEqual(figures["pm_deg"], figures["pm_n_deg"])
 
     def test_positive_feedback_prints_nothing(self):
-        _, figures = self.run_deck(dict(LOW_MARGIN, gm2=-1e-3), HIGH_MARGIN)
-        self.figure(figures, "gain_n_db")
+        _, figures, code = self.run_deck(dict(LOW_MARGIN, gm2=-1e-3), HIGH_MARGIN)
+        self.assertNotEqual(code, 0)
         for name in LOOP_FIGURES:
             self.assertNotIn(name, figures)
 
     def test_no_loop_prints_nothing(self):
-        _, figures = self.run_deck(HIGH_MARGIN, dict(LOW_MARGIN, gm1=0.0))
-        self.figure(figures, "gain_p_db")
+        _, figures, code = self.run_deck(HIGH_MARGIN, dict(LOW_MARGIN, gm1=0.0))
+        self.assertNotEqual(code, 0)
         for name in LOOP_FIGURES:
             self.assertNotIn(name, figures)
+
+
+class LoopDecks(unittest.TestCase):
+    # every loop bench sweeps from 1 Hz and leaves the figures to loop_margin.py
+    def test_loop_benches_use_the_shared_post(self):
+        with open(os.path.join(ROOT, "signoff", "tanlix.toml"), "rb") as handle:
+            benches = {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
+        for name in LOOP_BENCHES:
+            with self.subTest(bench=name):
+                self.assertRegex(benches[name].get("post", ""), r"^python3 benches/loop_margin\.py ")
+                control = control_block(f"{name}.sp")
+                sweeps = re.findall(r"(?m)^ac dec \d+ (\S+) ", control)
+                self.assertTrue(sweeps)
+                for start in sweeps:
+                    self.assertEqual(float(start), 1.0)
+                self.assertNotRegex(control, r"(?m)^\s*(echo|meas|print)\b")
+
+    def test_loop_benches_close_every_other_loop(self):
+        breaks = {"dm_loop": "senp", "cm_loop": "vcmc", "core_loop": "shp", "bias_loop": "nref",
+                  "ota_booster_loop": "ocg", "vcm_buffer_loop": "vcmb"}
+        joins = {"senp": "VJSENP senp otap 0", "vcmc": "VJCM vcmc cmota 0", "shp": "VJRGP shp rgp 0",
+                 "nref": "VJREF nref nsense 0", "ocg": "VJBOOST ocg cgt 0", "vcmb": "VJBUF vcmb vcmbs 0"}
+        for name in LOOP_BENCHES:
+            text = read(os.path.join(BENCHES, f"{name}.sp"))
+            for node, join in joins.items():
+                with self.subTest(bench=name, node=node):
+                    if node == breaks[name]:
+                        self.assertNotIn(join, text)
+                    else:
+                        self.assertIn(join, text)
 
 
 class Dc(DeckCase):

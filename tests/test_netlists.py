@@ -143,7 +143,7 @@ class Decks(unittest.TestCase):
             with self.subTest(bench=bench["name"]):
                 text = with_bench_includes(bench["deck"])
                 for pattern in (r"(?m)^RSRCP inp_src inp 1k\b", r"(?m)^RSRCN inn_src inn 1k\b",
-                                r"(?m)^RVCM vcm_src vcm 1k\b", r"(?m)^IREF 0 iref 20u\b",
+                                r"(?m)^\.param rvcm=1k\b", r"(?m)^RVCM vcm_src vcm \{rvcm\}", r"(?m)^IREF 0 iref 20u\b",
                                 r"(?m)^RIREF iref 0 10meg\b", r"(?m)^CLOADP outp 0 2p\b",
                                 r"(?m)^CLOADN outn 0 2p\b"):
                     self.assertRegex(text, pattern)
