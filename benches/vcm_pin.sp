@@ -26,16 +26,21 @@ set full = "$&x"
 let x = -v(full_node)
 set minus_full = "$&x"
 
-* current into the pin, the reference source's current with its sign turned
-let x = -i(vcmref)*1e9
-echo "vcm_pin_na = $&x"
+* CURRENT INTO THE PIN
+* the reference source's current with its sign turned; each figure starts
+* from a value that fails, because a failed let keeps the old one
+let pin_na = 1e6
+let pin_na = -i(vcmref)*1e9
+echo "vcm_pin_na = $&pin_na"
 alter vdif dc = $full
 op
-let x = -i(vcmref)*1e9
-echo "vcm_pin_high_na = $&x"
+let pin_high_na = 1e6
+let pin_high_na = -i(vcmref)*1e9
+echo "vcm_pin_high_na = $&pin_high_na"
 alter vdif dc = $minus_full
 op
-let x = -i(vcmref)*1e9
-echo "vcm_pin_low_na = $&x"
+let pin_low_na = 1e6
+let pin_low_na = -i(vcmref)*1e9
+echo "vcm_pin_low_na = $&pin_low_na"
 .endc
 .end

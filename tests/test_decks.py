@@ -240,5 +240,33 @@ class Dc(DeckCase):
             self.assertIsNone(number(figures, name), name)
 
 
+class VcmPin(DeckCase):
+    def run_deck(self, gain, drop=None):
+        lines = read(os.path.join(CASES, "vcm_pin_load.sp")).splitlines()
+        if drop:
+            kept = [line for line in lines if not line.upper().startswith(drop + " ")]
+            self.assertEqual(len(kept), len(lines) - 1)
+            lines = kept
+        netlist = "\n".join([f".param gain={gain}"] + lines)
+        return simulate("Synthetic load for the vcm_pin control block", netlist, control_block("vcm_pin.sp"))
+
+    def test_current_into_the_pin(self):
+        resistor_na = 1.65 / 10.001e6 * 1e9
+        for gain in (2, 32):
+            with self.subTest(gain=gain):
+                log, figures = self.run_deck(gain)
+                self.assertClean(log)
+                full = 0.8 / gain
+                self.assertAlmostEqual(self.figure(figures, "vcm_pin_na"), resistor_na, delta=0.1)
+                self.assertAlmostEqual(self.figure(figures, "vcm_pin_high_na"), resistor_na + 1e3 * full, delta=0.1)
+                self.assertAlmostEqual(self.figure(figures, "vcm_pin_low_na"), resistor_na - 1e3 * full, delta=0.1)
+
+    def test_missing_source_prints_no_passing_current(self):
+        _, figures = self.run_deck(2, drop="VCMREF")
+        for name in ("vcm_pin_na", "vcm_pin_high_na", "vcm_pin_low_na"):
+            value = number(figures, name)
+            self.assertTrue(value is None or abs(value) > 100, f"{name} = {value}")
+
+
 if __name__ == "__main__":
     unittest.main()
