@@ -1,4 +1,5 @@
-* Common-mode feedback of the OTA outputs, and the summing-node bleed.
+* Common-mode feedback of the OTA outputs, and the summing-node bleed with its
+* own buffered return at VCMB.
 * ICMFB takes 10 uA sourced by tanlix_bias. VCMC is the diode of a PMOS mirror
 * into the OTA's first-stage loads: when the output common mode rises, VCMC
 * falls, the loads pull the first stage up and the PMOS second stage turns down.
@@ -49,13 +50,14 @@ XCT1 TRIM VDDA sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * resistance moved every VCM-referenced bias and made the common-mode loop
 * positive at DC. VCMBS is the amplifier's input, joined to VCMB one level up
 * so that a testbench can break the loop there.
+* VCMBS on the mirror's diode side, so the loop is negative
 XBT BT ICMFB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA
 XB1 BX VCM BT VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB2 BY VCMBS BT VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBL1 BY BY VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBL2 BX BY VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * second stage at eight times the load density, 40 uA into a 40 uA sink,
-* so the buffer can sink the bleeds' common-mode current at gain 32
+* ten times the bleeds' largest current (about 3 uA, ss_cold at gain 32)
 XBO VCMB BX VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XBS VCMB ICMFB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XBRZ BX BZ VSSA sky130_fd_pr__res_high_po w=2.85 l=10
