@@ -1,6 +1,9 @@
 Tanlix feedback array switch testbench
 .include spice/tanlix_rl_array.sp
 
+* gain 16 unless --at gain=32 asks for the gain-32 tap
+.param gain=16
+
 * SUPPLIES AND SELECT, GAIN 16 OR 32
 Vdda_3v0 vdda_3v0 0 3.0
 Vdda_3v6 vdda_3v6 0 3.6
