@@ -2,8 +2,11 @@ Design review
 =============
 
 The plan was read by reviewers who had no part in it, in two passes. A
-second review of the plan added cases C1 to C4, and a third reading against
-the first circuit added findings 16 to 25. This document keeps each finding
+second review of the plan added cases C1 to C4, a third reading against
+the first circuit added findings 16 to 25, a fourth reading of the landed
+circuit with the core drawn added findings 26 to 29, and a fifth reading of
+the plan for gain 32, the offset trim and the next drawn cells added
+findings 30 to 33. This document keeps each finding
 with its failing case, severity, fix and the test or run that covers it,
 with the figures that run gave.
 
@@ -283,6 +286,108 @@ Findings
        through 1 kOhm and 10 fF.
      - signoff run, function -0.073 to 0.030 % and gain_change -0.069 to
        0.029 % at every corner. Met.
+   * - 26
+     - blocker
+     - The common-mode loop at gain 2 is positive at DC: cm_loop swept
+       from 1 Hz reads 117.8 dB at -180.0 deg at tt, while the old guard,
+       which read the phase at 1 kHz, printed 60.8 deg.
+     - The cause was the VCM pin, not the OTA: the string's bleeds
+       returned the summing nodes' common-mode current through the pin's
+       source resistance, and VCM sets the CMFB's reference, the VCM
+       reference amplifier and the bias gates, so the output common mode
+       moved its own references (doc/notes, "Common-mode loop positive at
+       DC through the VCM pin"). The bleeds now return to VCMB, a
+       unity-gain copy of VCM inside tanlix_cmfb. Every loop bench sweeps
+       from 1 Hz, and benches/loop_margin.py prints a margin only if the
+       gain at 1 Hz is above 0 dB and the phase there within 90 deg of
+       zero (tests/test_loop_margin.py: a known loop, the same loop
+       inverted, a missing and a garbled curve).
+     - signoff run at commit abb2898: pm_common_mode 60.2 to 67.7 deg and
+       pm_common_mode_other_gains 60.4 to 67.7 deg over gains 2 to 32 and
+       the four corners, every one printed by the guard; pm_vcm_buffer
+       67.6 to 75.0 deg. Gain 2 has its own start-up and overload rows:
+       startup_g2 -0.127 to 0.006 mV, startup_gain_g2 0.005 to 0.048 %,
+       no_latch_g2 within 2.3e-7 mV, no_latch_recovery_gain_g2 0.005 to
+       0.048 %. With IREF at 0 (a scratch copy, sim startup and overload
+       at the four corners) startup_g2, startup_gain_g2 and
+       no_latch_recovery_gain_g2 fail. Met.
+   * - 27
+     - major
+     - pm_vref_loop measures a loop through the bench's VCM source: the
+       reference amplifier's gate is the VCM pin, which took the CMFB
+       bleeds; with 100 kOhm no figure.
+     - Fixed with finding 26: the pin drives gates alone. The datasheet
+       states a VCM source of up to 100 kOhm.
+     - signoff run at commit abb2898: vcm_pin_current (and _high, _low) 0
+       nA at gains 2 and 32 at every corner, against -3154 to +929 nA on
+       the circuit before the fix (sim vcm_pin); pm_vref_loop 81.0 to
+       83.4 deg through the bench's 1 kOhm and pm_vref_loop_vcm_divider
+       83.3 to 85.2 deg through 100 kOhm; gain_error_g16_vcm_divider
+       -0.008 to 0.044 %. Met.
+   * - 28
+     - major
+     - The model applies the gain-16 noise at every gain: at gain 2 and tt
+       the circuit gives 35.5 nV/rtHz against 28.1 at gain 16.
+     - The model bench runs noise.sp at every gain, and the model selects
+       its density by tap, as it does RL (NOISE2_NV to NOISE32_NV).
+       doc/model.md no longer compares the model with its own parameter.
+     - signoff run at commit abb2898: model_noise_g2 to model_noise_g32,
+       the model's density measured from its own output in Icarus against
+       the circuit's .noise, -3.02 to -0.63 %. The old single parameter,
+       the gain-16 density, would read -20.8 % against the circuit's
+       35.46 nV/rtHz at gain 2, tt (model bench, same run). Met.
+   * - 29
+     - minor
+     - layout/core.py's wiring check treats the Kelvin sense and force
+       wires of SP and SN as one net; the README gave the core's area as
+       19,843 um2.
+     - The check names each wire by its track, so sense and force stay
+       apart up to R's heads. The drawn geometry is unchanged.
+     - tests/test_layout_wiring.py (the core test fails on the old
+       check). signoff run signoff/core.toml, tanlix_core.area_um2 19,292,
+       now the README's figure. Met.
+   * - 30
+     - blocker
+     - One trim code cannot serve every gain: the OTA's offset reaches the
+       input as about v/G.
+     - The MCU trims at each gain that it uses; tanlix_ctrl takes GAIN and
+       TRIM on the same clock.
+     - Not built yet: the trim (tanlix_trim and its rows) is listed in
+       signoff/pending. offset_trimmed at all five gains with 30 samples
+       and each gain's own code, and one recorded run that applies the
+       gain-32 code at gain 2, come with it.
+   * - 31
+     - major
+     - A Cf above the selected tap feeds the virtual ground through the
+       idle pieces: a plainly scaled gain-32 Cf takes gain 16 at ss_hot
+       from 3.49 to 2.63 MHz (the fifth reading's run on the schematic),
+       and with no Cf at tap 32 gain 32 peaked by 2.4 to 3.9 dB (sim ac on
+       the commit that added the tap).
+     - Cf32, 0.10 pF, closes on its own PMOS switch at gain 32 alone, and
+       a reset switch holds its plate at OUT while it is open (doc/notes,
+       "Gain 32 peaked with no feedback capacitor of its own" and
+       "Gain-32 capacitor plate floated above VDDA").
+     - signoff run at commit abb2898: bandwidth_g16 3.68 to 7.20 MHz,
+       bandwidth_g32 3.83 to 7.28 MHz, peaking at most 0.036 dB over the
+       five gains, pm_differential 70.8 to 82.1 deg and
+       pm_differential_g32 67.8 to 73.3 deg. With Cf32's switch on
+       swapped select lines (tests/faults/cf32_switch_phase.patch)
+       peaking fails. Met.
+   * - 32
+     - minor
+     - A signed 6-bit trim with a 0.5 mV step reaches only 15.5 mV at the
+       positive end.
+     - Steps of 0.4 to 0.6 mV, range beyond +/-12 mV at both ends.
+     - Not built yet: trim_step and trim_range come with the trim
+       (signoff/pending).
+   * - 33
+     - minor
+     - The string in a cell beside the core puts its centroid 95 to
+       120 um from R's, about 0.1 % of gain for 1 %/mm.
+     - One side's string as a leaf cell, placed twice and mirrored about
+       the core's centre line with its centroid level with R's.
+     - Not built yet: the string is a schematic. The gradient run on the
+       plan and on the drawn cells comes with the drawn string.
    * - C1
      - blocker
      - R between the shared source nodes gives V_A - V_B = Vin/(1 +
@@ -314,8 +419,13 @@ Findings
 
 The OTA's first-stage tail is now a regulated cascode with a booster. This
 changes a block, and the reason is in doc/notes (the plain tail gave the
-OTA's common mode a right-half-plane pole). The booster's loop is covered
-by pm_ota_booster, 63.0, 62.5, 65.0 and 62.3 deg in the signoff run.
+OTA's common mode a right-half-plane pole). That repair was judged from a
+sweep that began at 1 kHz. Swept from 1 Hz, the common-mode loop at gain 2
+was still positive at DC (finding 26), and the path that remained ran
+through the VCM pin rather than the tail: with the bench's VCM source at
+1 mOhm the loop was negative at DC at every gain and corner. The bleeds'
+return to VCMB closes that path. The booster's loop is covered by
+pm_ota_booster, 62.4 to 65.0 deg in the signoff run at commit abb2898.
 
 The specified input stage, three recorded attempts
 --------------------------------------------------

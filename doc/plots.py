@@ -32,13 +32,21 @@ DPI = 100
 # RUNS
 # out folder: benches, gains, figures each run must print
 RUNS = {
-    "response": (["ac"], [2, 4, 8, 16], {"ac": ["bw_mhz", "gain_db"]}),
-    "loop": (["dm_loop"], [2, 16], {"dm_loop": ["pm_deg", "crossover_mhz"]}),
+    "response": (["ac"], [2, 4, 8, 16, 32], {"ac": ["bw_mhz", "gain_db"]}),
+    "loop": (["dm_loop"], [2, 16, 32], {"dm_loop": ["pm_deg", "crossover_mhz"]}),
     "thd": (["thd"], [2], {"thd": ["thd_dbc"]}),
     "noise": (["noise", "noise_spectrum"], [16], {"noise": ["vn_nv"], "noise_spectrum": ["vn_nv"]}),
+    "vcm": (["dc", "bias_loop"], [16], {"dc": ["gain_error_pct"], "bias_loop": ["pm_deg"]}),
 }
+# VCM source resistances of the vcm run, in Ohm; the datasheet states 100 kOhm
+RVCM_OHM = [1e3, 3e3, 10e3, 30e3, 100e3, 300e3, 1e6]
+RVCM_STATED_OHM = 100e3
+# runs that sweep the VCM source resistance as well as the gain
+SWEPT_RVCM = {"vcm"}
 
-FIGURE_LINE = re.compile(r"^(\w+) (\w+) gain=([0-9.]+): (.*)$")
+# "BENCH CORNER gain=G[ rvcm=R]: figures"; figures are keyed (bench, gain)
+# or, with rvcm, (bench, gain, rvcm)
+FIGURE_LINE = re.compile(r"^(\w+) (\w+) gain=([0-9.]+)(?: rvcm=([0-9.e+]+))?: (.*)$")
 RUN_FOLDER = re.compile(r"^(\w+?)_gain_([0-9.]+)$")
 
 
@@ -49,9 +57,12 @@ class PlotError(Exception):
 # SIMULATION
 def simulate(name, signoff, jobs):
     benches, gains, _ = RUNS[name]
-    command = [signoff, "sim", CONFIG, *benches, "--corner", CORNER,
-               "--at", "gain=" + ",".join(str(gain) for gain in gains),
-               "-j", str(jobs), "--out", os.path.join(OUT, name)]
+    sweeps = ["--at", "gain=" + ",".join(str(gain) for gain in gains)]
+    if name in SWEPT_RVCM:
+        sweeps += ["--at", "rvcm=" + ",".join(f"{ohm:g}" for ohm in RVCM_OHM)]
+    # curves at the nominal devices: no mismatch samples
+    command = [signoff, "sim", CONFIG, *benches, "--corner", CORNER, *sweeps,
+               "--samples", "0", "-j", str(jobs), "--out", os.path.join(OUT, name)]
     print("$ " + " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     with open(os.path.join(ROOT, OUT, name + ".log"), "w") as handle:
@@ -69,21 +80,26 @@ def parse_figures(name, text):
         if not match or match.group(2) != CORNER:
             continue
         values = {}
-        for pair in match.group(4).split(", "):
+        for pair in match.group(5).split(", "):
             key, _, value = pair.partition("=")
             try:
                 values[key] = float(value)
             except ValueError:
                 raise PlotError(f"{name}: unreadable figure {pair!r} in {line!r}")
-        figures[(match.group(1), float(match.group(3)))] = values
+        key = (match.group(1), float(match.group(3)))
+        if match.group(4) is not None:
+            key += (float(match.group(4)),)
+        figures[key] = values
+    settings = [(float(gain), ohm) for gain in gains for ohm in RVCM_OHM] if name in SWEPT_RVCM \
+        else [(float(gain),) for gain in gains]
     for bench in benches:
-        for gain in gains:
-            printed = figures.get((bench, float(gain)))
+        for setting in settings:
+            printed = figures.get((bench, *setting))
             if printed is None:
-                raise PlotError(f"{name}: {bench} printed no figures at gain {gain}")
+                raise PlotError(f"{name}: {bench} printed no figures at {setting}")
             for key in wanted[bench]:
                 if key not in printed or not math.isfinite(printed[key]):
-                    raise PlotError(f"{name}: {bench} at gain {gain} printed no {key}")
+                    raise PlotError(f"{name}: {bench} at {setting} printed no {key}")
     return figures
 
 
@@ -248,6 +264,28 @@ def plot_noise(figures):
     save(figure, "noise_density_g16.png")
 
 
+def plot_vcm_source(figures):
+    figure, (error, margin) = new_figure(2)
+    ohms = np.array(RVCM_OHM)
+    gain_error = [figures[("dc", 16.0, ohm)]["gain_error_pct"] for ohm in RVCM_OHM]
+    phase_margin = [figures[("bias_loop", 16.0, ohm)]["pm_deg"] for ohm in RVCM_OHM]
+    error.semilogx(ohms, gain_error, "o-", markersize=3, label="dc bench, gain 16")
+    error.axhline(1, color="red", linewidth=0.8, linestyle="--", label="limit, within 1 %")
+    error.set_ylim(-0.1, 1.1)
+    error.set_ylabel("gain error (%)")
+    error.set_title(f"VCM driven through a source resistance, {CORNER_LABEL}", fontsize=8)
+    margin.semilogx(ohms, phase_margin, "o-", markersize=3, label="bias_loop bench, VCM reference loop")
+    margin.axhline(55, color="red", linewidth=0.8, linestyle="--", label="limit, at least 55 deg")
+    margin.set_ylim(40, 100)
+    margin.set_ylabel("phase margin (deg)")
+    margin.set_xlabel("VCM source resistance (Ohm)")
+    for axes in (error, margin):
+        axes.axvline(RVCM_STATED_OHM, color="gray", linewidth=0.8, linestyle=":")
+        axes.legend(fontsize=7, loc="lower left")
+        axes.grid(True, which="both", linewidth=0.3)
+    save(figure, "vcm_source.png")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--reuse", action="store_true", help="plot from the runs already in build/plots")
@@ -269,6 +307,7 @@ def main():
     plot_loop(figures)
     plot_thd(figures)
     plot_noise(figures)
+    plot_vcm_source(figures)
 
 
 if __name__ == "__main__":
