@@ -5,6 +5,8 @@ import math
 import os
 import sys
 
+import wrdata
+
 COLUMNS = ["frequency", "loop_db", "loop_deg"]
 FIRST_HZ = 1.0  # every loop is swept from 1 Hz, so its sign at DC shows
 LEAST_ROWS = 20
@@ -17,30 +19,13 @@ class LoopError(ValueError):
 
 def read_curve(path):
     try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
+        columns = wrdata.read_table(path, COLUMNS, LEAST_ROWS)
+    except wrdata.TableError as error:
         raise LoopError(str(error))
-    if not lines or lines[0] != COLUMNS:
-        raise LoopError(f"{path}: expected columns {COLUMNS}, got {lines[0] if lines else 'nothing'}")
-    rows = []
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(COLUMNS):
-            raise LoopError(f"{path}:{number}: expected {len(COLUMNS)} columns")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise LoopError(f"{path}:{number}: not a number")
-        if not all(math.isfinite(value) for value in row):
-            raise LoopError(f"{path}:{number}: value is not finite")
-        if rows and row[0] <= rows[-1][0]:
-            raise LoopError(f"{path}:{number}: the sweep does not increase")
-        rows.append(row)
-    if len(rows) < LEAST_ROWS:
-        raise LoopError(f"{path}: only {len(rows)} rows")
-    if rows[0][0] > FIRST_HZ * (1 + 1e-6) or rows[0][0] <= 0:
-        raise LoopError(f"{path}: the sweep starts at {rows[0][0]:g} Hz, not at {FIRST_HZ:g} Hz")
-    return [list(column) for column in zip(*rows)]
+    first_hz = columns[0][0]
+    if first_hz > FIRST_HZ * (1 + 1e-6) or first_hz <= 0:
+        raise LoopError(f"{path}: the sweep starts at {first_hz:g} Hz, not at {FIRST_HZ:g} Hz")
+    return columns
 
 
 def unwrap_deg(phases):

@@ -19,6 +19,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import thd  # noqa: E402
+import wrdata  # noqa: E402
 
 CONFIG = "signoff/tanlix.toml"
 CORNER = "tt"
@@ -115,30 +116,10 @@ def run_folder(name, bench, gain):
 
 
 def read_table(path, columns, least_rows=10):
-    # wrdata with wr_vecnames and wr_singlescale: one header line, then numbers
     try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
+        return np.array(wrdata.read_table(path, columns, least_rows))
+    except wrdata.TableError as error:
         raise PlotError(str(error))
-    if not lines or lines[0] != columns:
-        raise PlotError(f"{path}: expected columns {columns}, got {lines[0] if lines else 'nothing'}")
-    rows = []
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(columns):
-            raise PlotError(f"{path}:{number}: expected {len(columns)} columns")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise PlotError(f"{path}:{number}: not a number")
-        if not all(math.isfinite(value) for value in row):
-            raise PlotError(f"{path}:{number}: value is not finite")
-        if rows and row[0] <= rows[-1][0]:
-            raise PlotError(f"{path}:{number}: the sweep does not increase")
-        rows.append(row)
-    if len(rows) < least_rows:
-        raise PlotError(f"{path}: only {len(rows)} rows")
-    return np.array(rows).T
 
 
 # PLOTS

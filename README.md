@@ -148,7 +148,7 @@ make plots      # the drawn core and the datasheet's curves at tt, generated (kl
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top level tanlix.sp |
 | layout/ | core.py, which draws tanlix_core with klayout.db, and plot.py, which renders it |
-| benches/ | one plain ngspice deck a figure, the shared source, reference and load (fixture.inc) with static tap lines (drive.inc) or tanlix_ctrl in d_cosim (ctrl.inc), the model bench (model.py and its decks), the logic bench (logic/), thd.py and loop_margin.py, which every loop bench's post step runs |
+| benches/ | one plain ngspice deck a figure, the shared source, reference and load (fixture.inc) with static tap lines (drive.inc) or tanlix_ctrl in d_cosim (ctrl.inc), the model bench (model.py and its decks), the logic bench (logic/), thd.py, loop_margin.py, which every loop bench's post step runs, and wrdata.py, the reader of wrdata tables that loop_margin.py and doc/plots.py share |
 | rtl/ | tanlix_ctrl.sv |
 | model/ | tanlix_model.sv, its testbench and the records run on it |
 | flow/ | the script, configuration and constraints of the stock OpenROAD flow |
