@@ -10,15 +10,15 @@ module tanlix_model #(
   parameter real RL8_OHM    = 98072.6,
   parameter real RL16_OHM   = 196145.0,
   parameter real RL32_OHM   = 392291.0,
-  parameter real FS2_HZ     = 4.71540e6,   // string transimpedance pole at each tap
-  parameter real FS4_HZ     = 3.66365e6,
-  parameter real FS8_HZ     = 3.55302e6,
-  parameter real FS16_HZ    = 5.35001e6,
-  parameter real FS32_HZ    = 121.710e6,
+  parameter real FS2_HZ     = 4.71643e6,   // string transimpedance pole at each tap
+  parameter real FS4_HZ     = 3.66581e6,
+  parameter real FS8_HZ     = 3.55484e6,
+  parameter real FS16_HZ    = 5.35058e6,
+  parameter real FS32_HZ    = 10.4713e6,
   // OTA loop, tt
-  parameter real RB_OHM     = 95116.8,     // bleed from the sense nodes to VCM, differential
+  parameter real RB_OHM     = 95116.3,     // bleed from the sense nodes to VCM, differential
   parameter real A0         = 5513.17,     // OTA open-loop gain with its load
-  parameter real FU_HZ      = 30.1057e6,   // OTA unity-gain frequency with its load
+  parameter real FU_HZ      = 30.0990e6,   // OTA unity-gain frequency with its load
   // input-referred errors, tt
   parameter real NOISE2_NV  = 35.46,       // white density at each tap, nV/rtHz
   parameter real NOISE4_NV  = 30.64,

@@ -22,7 +22,7 @@ For the closed tap k, with RL_k the string's resistance from the outputs to the 
 - H_k(s) = G_k / ((1 + s / (2 pi fs_k)) (1 + s / (2 pi beta_k fu))), the string's own pole times the loop pole
 - outp = VCM + vout / 2, outn = VCM - vout / 2
 
-Each pole is advanced by its exact response to a step that is constant over one time step, so the update is stable at any step, and the step only has to resolve the poles. We chose STEP_NS = 1 ns. The fastest loop pole is at gain 2 (24 MHz at tt, 34 MHz at ff_cold), whose time constant of 4.7 ns or more is over four steps. The string's pole at gain 32 is faster (122 MHz at tt), because no Cf sits across that tap yet, and the step leaves it under-resolved. It then delays the output by less than a step and does not move the gain or the bandwidth, which the loop pole (5.9 MHz) sets. The factors of both poles are worked out when the select changes, not every step. The noise is white up to the step's Nyquist frequency (500 MHz with the 1 ns step), so its density at the input is en_k whatever the step. It comes from `$dist_normal` with the seed parameter, so a run repeats exactly.
+Each pole is advanced by its exact response to a step that is constant over one time step, so the update is stable at any step, and the step only has to resolve the poles. We chose STEP_NS = 1 ns. The fastest pole is the loop pole at gain 2 (24 MHz at tt, 34 MHz at ff_cold), whose time constant of 4.7 ns or more is over four steps. The fastest string pole is at gain 32, where Cf32 sits across the tap (10.5 MHz at tt, 13.8 MHz at ff_cold). The factors of both poles are worked out when the select changes, not every step. The noise is white up to the step's Nyquist frequency (500 MHz with the 1 ns step), so its density at the input is en_k whatever the step. It comes from `$dist_normal` with the seed parameter, so a run repeats exactly.
 
 ## Parameters
 
@@ -33,17 +33,17 @@ The defaults are the tt figures of the model bench, so the model runs without a 
 | TRANSFER | V/V | model_core.sp, voltage across R over the input | 1.00085 |
 | R_OHM | Ohm | model_core.sp, voltage across R over the summing-node current | 12259.1 |
 | RL2_OHM to RL32_OHM | Ohm | model_string.sp, outputs to sense nodes over the force current | 24518.2, 49036.4, 98072.6, 196145, 392291 |
-| FS2_HZ to FS32_HZ | Hz | model_string.sp, -3 dB point of the same transimpedance with Cf | 4.715e6, 3.664e6, 3.553e6, 5.350e6, 121.7e6 |
-| RB_OHM | Ohm | model_ota.sp, RL16 beta / (1 - beta) with beta the sense nodes over the outputs | 95116.8 |
+| FS2_HZ to FS32_HZ | Hz | model_string.sp, -3 dB point of the same transimpedance with Cf | 4.716e6, 3.666e6, 3.555e6, 5.351e6, 10.47e6 |
+| RB_OHM | Ohm | model_ota.sp, RL16 beta / (1 - beta) with beta the sense nodes over the outputs | 95116.3 |
 | A0 | V/V | model_ota.sp, open-loop gain at 10 Hz | 5513.17 (74.8 dB) |
-| FU_HZ | Hz | model_ota.sp, unity-gain frequency | 30.11e6 |
+| FU_HZ | Hz | model_ota.sp, unity-gain frequency | 30.10e6 |
 | NOISE2_NV to NOISE32_NV | nV/rtHz | noise.sp at each gain, at 100 kHz | 35.46, 30.64, 28.81, 28.07, 27.75 |
 | OFFSET_MV | mV | offset.sp at gain 16, at the model bench's own sample | 0.0 |
 | SEED | | fixed seed of the noise draws | 1 |
 | VCM | V | output common mode, fixed | 1.65 |
 | STEP_NS | ns | time step, chosen | 1.0 |
 
-The offset bench runs at the nominal sample in the model bench, where the circuit has no mismatch and the offset is below 1e-7 mV. A chip team that wants a mismatched part sets OFFSET_MV from the offset row instead (7.85 mV at 3 sigma, ss_hot, in the signoff run of 2026-12-24 at commit 014bc0a). The tt values in the table are from `signoff sim signoff/tanlix.toml model --corner tt` at commit 90d65ec.
+The offset bench runs at the nominal sample in the model bench, where the circuit has no mismatch and the offset is below 1e-7 mV. A chip team that wants a mismatched part sets OFFSET_MV from the offset row instead (7.85 mV at 3 sigma, ss_hot, in the signoff run of CI at commit 2a72325). The tt values in the table are the model bench's tanlix_model.plusargs at tt in the signoff run of CI at commit 2a72325. The defaults first came from a run at commit 90d65ec, before the gain-32 Cf was in the string, and carried a string pole of 121.7 MHz at gain 32 until they were taken again from that run.
 
 ## The model bench
 
@@ -76,14 +76,14 @@ The model's density at gain N is set from noise.sp at gain N at the same corner,
 
 ## Agreement
 
-`signoff sim signoff/tanlix.toml model --corner tt,ss_cold,ss_hot,ff_cold` at commit 90d65ec:
+The model bench in the signoff run of CI at commit 2a72325, at the four corners:
 
 | Corner | Model gain 16 | Circuit gain 16 | gain_error_pct | model_gain_error_pct | Model gain 32 | Circuit gain 32 | gain_error_pct_g32 |
 |---|---|---|---|---|---|---|---|
-| tt | 16.008 | 16.004 | 0.0216 | 0.048 | 31.993 | 31.998 | -0.0147 |
+| tt | 16.008 | 16.004 | 0.0216 | 0.048 | 31.993 | 31.998 | -0.0148 |
 | ss_cold | 16.006 | 16.003 | 0.0202 | 0.037 | 31.991 | 31.995 | -0.0118 |
-| ss_hot | 16.003 | 15.999 | 0.0248 | 0.017 | 31.978 | 31.984 | -0.0178 |
-| ff_cold | 16.010 | 16.007 | 0.0187 | 0.063 | 32.002 | 32.006 | -0.0128 |
+| ss_hot | 16.003 | 15.999 | 0.0248 | 0.017 | 31.978 | 31.984 | -0.0177 |
+| ff_cold | 16.010 | 16.007 | 0.0187 | 0.063 | 32.002 | 32.006 | -0.0133 |
 
 The model's gain carries its own noise, which moves a 50 us average by about 0.01 % at gain 16. Without noise the tt figure at gain 16 is 16.0047.
 
@@ -93,7 +93,7 @@ The model's gain carries its own noise, which moves a 50 us average by about 0.0
 | 4 | 30.64 | 30.40 | -0.81 | -0.97 | 34.59 | 34.23 | -1.05 | -0.63 |
 | 8 | 28.81 | 28.57 | -0.81 | -1.00 | 32.60 | 32.25 | -1.08 | -0.65 |
 | 16 | 28.07 | 27.82 | -0.90 | -0.97 | 31.79 | 31.46 | -1.05 | -0.79 |
-| 32 | 27.75 | 27.16 | -2.12 | -2.03 | 31.44 | 30.66 | -2.47 | -1.42 |
+| 32 | 27.75 | 27.02 | -2.63 | -2.62 | 31.44 | 30.58 | -2.72 | -2.57 |
 
 The bench takes about 41 s at each corner on one core, of which the model's noise test in Icarus is 16 s.
 
@@ -101,17 +101,17 @@ The planted fault tests/faults/string_piece_missing.patch leaves the last piece 
 
 ## Bandwidth
 
-The model's -3 dB bandwidth, worked out from its tt parameters, against `signoff sim signoff/tanlix.toml ac --corner tt --at gain=2,4,8,16,32 --samples 0` at commit 90d65ec:
+The model's -3 dB bandwidth, worked out from its tt parameters above, against `signoff sim signoff/tanlix.toml ac --corner tt --at gain=2,4,8,16,32 --samples 0` in `make plots` on 2026-12-24, on the circuit of commit abb2898:
 
 | Gain | Loop pole, beta fu (MHz) | String pole (MHz) | Model bandwidth (MHz) | ac bench (MHz) | ac bench peaking (dB) |
 |---|---|---|---|---|---|
-| 2 | 23.94 | 4.72 | 4.55 | 4.65 | 0 |
-| 4 | 19.86 | 3.66 | 3.55 | 3.58 | 0 |
-| 8 | 14.82 | 3.55 | 3.37 | 3.49 | 0 |
-| 16 | 9.83 | 5.35 | 4.38 | 5.03 | 0 |
-| 32 | 5.88 | 121.7 | 5.86 | 7.49 | 2.61 |
+| 2 | 23.93 | 4.72 | 4.55 | 4.65 | 0 |
+| 4 | 19.86 | 3.67 | 3.55 | 3.59 | 0 |
+| 8 | 14.82 | 3.55 | 3.38 | 3.49 | 0 |
+| 16 | 9.83 | 5.35 | 4.38 | 5.02 | 0 |
+| 32 | 5.87 | 10.47 | 4.76 | 5.14 | 0.03 |
 
-The model is 13 % low at gain 16, where the loop pole comes nearest the string's pole. We take the difference to be the feedback capacitors, which raise beta above the string's pole, while the model's loop pole uses the DC beta. At gain 32 no Cf sits across the tap yet, the string's transimpedance peaks by 2.4 dB near 30 MHz, and the circuit peaks by 2.6 dB. The model has real poles only, so it shows neither, and its string pole is the -3 dB point above the peak. Once a gain-32 Cf is in the string, the model bench takes its pole from simulation like the others.
+The model is 13 % low at gain 16 and 7 % low at gain 32, where the loop pole comes nearest the string's pole. We take the difference to be the feedback capacitors, which raise beta above the string's pole, while the model's loop pole uses the DC beta. The model has real poles only, so it shows no peaking; the circuit peaks by 0.03 dB at gain 32 and not at all at the other gains.
 
 ## Running it
 
@@ -132,15 +132,15 @@ vvp -n tanlix.vvp $(cat build/sim_model/spec/model/ss_hot/tanlix_model.plusargs)
 
 These runs are not in CI and are run with make on the tt defaults (MODEL_PARAMETERS=FILE takes a plusargs file instead). Both use the model testbench, and model/records.py reads its records.
 
-`make model-sweep` measures the DC gain at every code as the model bench does, then records the differential output at zero input for 640 us every 10 ns. The noise floor is the mean power density over 10 to 500 kHz, well below the poles, referred to the input by the measured gain. With 314 bins in that band, the figure scatters by about 3 %. The run at commit 90d65ec, against `signoff sim signoff/tanlix.toml dc --corner tt --at gain=2,4,8,16,32 --samples 0` at the same commit:
+`make model-sweep` measures the DC gain at every code as the model bench does, then records the differential output at zero input for 640 us every 10 ns. The noise floor is the mean power density over 10 to 500 kHz, well below the poles, referred to the input by the measured gain. With 314 bins in that band, the figure scatters by about 3 %. The run on 2026-12-24 with the defaults above, against the dc bench at tt in the signoff run of CI at commit 2a72325:
 
 | Gain | Model gain | Error against the code (%) | dc bench at tt (%) | Output noise (mV rms) | Input noise (nV/rtHz) |
 |---|---|---|---|---|---|
 | 2 | 2.00125 | 0.0626 | 0.0321 | 0.176 | 34.19 |
 | 4 | 4.00238 | 0.0595 | 0.0410 | 0.270 | 30.55 |
-| 8 | 8.00393 | 0.0491 | 0.0393 | 0.489 | 28.57 |
+| 8 | 8.00393 | 0.0491 | 0.0392 | 0.489 | 28.57 |
 | 16 | 16.00375 | 0.0234 | 0.0260 | 1.060 | 28.94 |
-| 32 | 32.00121 | 0.0038 | -0.0055 | 2.641 | 26.89 |
+| 32 | 32.00125 | 0.0039 | -0.0055 | 2.164 | 26.81 |
 
 The model's gain agrees with the dc bench within 0.031 % at every code. It reads high at gain 2 because A0 is taken with the gain-16 string as load, and the gain-2 string loads the OTA more. The input noise column is the model's floor at each code, and the model_noise rows above compare that floor with the circuit.
 
@@ -156,7 +156,7 @@ The model's gain agrees with the dc bench within 0.031 % at every code. It reads
 
 The model is linear, so the harmonic bins hold noise alone and THD reads at the noise floor. The circuit's THD at gain 2 comes from the thd bench (-78.3 dBc at ss_hot), not from the model.
 
-Both tables are from the runs at commit 90d65ec with the tt defaults. An earlier model read a gain of 0 at gain 2 until the select first changed (doc/notes, "The model gave gain 0 until the select first changed"), and another kept the previous tap for one code after each change (doc/notes, "The model kept the previous tap after a select change"); both are fixed.
+Both tables are from the runs on 2026-12-24 with the tt defaults above. An earlier model read a gain of 0 at gain 2 until the select first changed (doc/notes, "The model gave gain 0 until the select first changed"), and another kept the previous tap for one code after each change (doc/notes, "The model kept the previous tap after a select change"); both are fixed.
 
 ## Limits
 
