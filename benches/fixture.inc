@@ -10,7 +10,7 @@ RVCM vcm_src vcm {rvcm}
 CLOADP outp 0 2p
 CLOADN outn 0 2p
 
-XDUT inp inn outp outn vcm iref sel0 sel1 sel2 sel3 sel4 vdda vddd 0 tanlix
+XDUT inp inn outp outn vcm iref sel0 sel1 sel2 sel3 sel4 trim0 trim1 trim2 trim3 trim4 trim5 vdda vddd 0 tanlix
 
 * DIFFERENCES FOR THE MEASUREMENTS
 EOD od 0 outp outn 1

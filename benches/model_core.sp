@@ -25,7 +25,7 @@ VICMFB icmfb 0 1.0
 XCORE inp inn sump sumn ap an up un cr shp shn shp shn loadp loadn errp errn 0 tanlix_core
 XLOADP loadp errp vbpc vdda 0 tanlix_core_load
 XLOADN loadn errn vbpc vdda 0 tanlix_core_load
-XBIAS iref vcm nref nref ap an cr up un sump sumn vbpc iota icmfb vboost vdda 0 tanlix_bias
+XBIAS iref vcm nref nref ap an cr up un sump sumn vbpc iota icmfb vboost vdda vdda 0 tanlix_bias
 
 .control
 set num_threads=1

@@ -28,7 +28,7 @@ VUN un 0 1.95
 VBSP bsump 0 1.665
 VBSN bsumn 0 1.665
 
-XBIAS iref vcm nref nref ap an cr up un bsump bsumn vbpc iota icmfb vboost vdda 0 tanlix_bias
+XBIAS iref vcm nref nref ap an cr up un bsump bsumn vbpc iota icmfb vboost vdda vdda 0 tanlix_bias
 XOTA ip in outp outn vcmc iota vboost ocg ocg vdda 0 tanlix_ota
 XCMFB outp outn senp senn vcm vcmc icmfb vcmb vcmb vdda 0 tanlix_cmfb
 XRL outp outn sump sumn senp senn sel0 sel1 sel2 sel3 sel4 vddd vdda 0 tanlix_rl_array

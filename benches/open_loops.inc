@@ -30,10 +30,11 @@ CLOADN outn 0 2p
 XCORE inp inn sump sumn ap an up un cr shp shn rgp rgn loadp loadn errp errn 0 tanlix_core
 XLOADP loadp errp vbpc vdda 0 tanlix_core_load
 XLOADN loadn errn vbpc vdda 0 tanlix_core_load
-XBIAS iref vcm nref nsense ap an cr up un sump sumn vbpc iota icmfb vboost vdda 0 tanlix_bias
+XBIAS iref vcm nref nsense ap an cr up un sump sumn vbpc iota icmfb vboost itrim vdda 0 tanlix_bias
 XOTA otan otap outp outn cmota iota vboost ocg cgt vdda 0 tanlix_ota
 XCMFB outp outn senp senn vcm vcmc icmfb vcmb vcmbs vdda 0 tanlix_cmfb
 XRL outp outn sump sumn senp senn sel0 sel1 sel2 sel3 sel4 vddd vdda 0 tanlix_rl_array
+XTRIM sump sumn itrim 0 0 0 0 0 0 vddd vdda 0 tanlix_trim
 
 * WIRE LOADS, AS IN TANLIX
 CWINP inp 0 30f

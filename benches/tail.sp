@@ -16,7 +16,7 @@ RSRCN inn_src inn 1k
 * a second bias block whose tail and centre-tap outputs are held at the
 * voltages the macro gives them; 10k noiseless terminations read the noise
 IREFT 0 ireft 20u
-XBT ireft vcm nreft nreft tailp tailn ctr upt unt sumpt sumnt vbpct iotat icmfbt vboostt vdda 0 tanlix_bias
+XBT ireft vcm nreft nreft tailp tailn ctr upt unt sumpt sumnt vbpct iotat icmfbt vboostt vdda vdda 0 tanlix_bias
 VUPT upt 0 2.0
 VUNT unt 0 2.0
 VSUMPT sumpt 0 1.65
@@ -33,7 +33,7 @@ RCTR ctr_src ctr 10k noisy=0
 * a third bias block whose tails swing +/-0.2 V in antiphase about the
 * macro's own source-node voltage (the DUT's inputs are static)
 IREFS 0 irefs 20u
-XBS irefs vcm nrefs nrefs swp swn ctrs upt unt sumpt sumnt vbpcs iotat icmfbt vboostt vdda 0 tanlix_bias
+XBS irefs vcm nrefs nrefs swp swn ctrs upt unt sumpt sumnt vbpcs iotat icmfbt vboostt vdda vdda 0 tanlix_bias
 VCTRS ctrs 0 0.35
 BSWP swp 0 v=v(xdut.ap) + 0.2*sin(2*3.14159265358979*1e5*time)
 BSWN swn 0 v=v(xdut.an) - 0.2*sin(2*3.14159265358979*1e5*time)

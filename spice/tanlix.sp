@@ -1,12 +1,13 @@
-.subckt tanlix INP INN OUTP OUTN VCM IREF SEL0 SEL1 SEL2 SEL3 SEL4 VDDA VDDD VSSA
+.subckt tanlix INP INN OUTP OUTN VCM IREF SEL0 SEL1 SEL2 SEL3 SEL4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDDA VDDD VSSA
 
 XCORE INP INN SUMP SUMN AP AN UP UN CR SHP SHN SHP SHN LOADP LOADN ERRP ERRN VSSA tanlix_core
 XLOADP LOADP ERRP VBPC VDDA VSSA tanlix_core_load
 XLOADN LOADN ERRN VBPC VDDA VSSA tanlix_core_load
-XBIAS IREF VCM NREF NREF AP AN CR UP UN SUMP SUMN VBPC IOTA ICMFB VBOOST VDDA VSSA tanlix_bias
+XBIAS IREF VCM NREF NREF AP AN CR UP UN SUMP SUMN VBPC IOTA ICMFB VBOOST ITRIM VDDA VSSA tanlix_bias
 XOTA SENN SENP OUTP OUTN VCMC IOTA VBOOST OCG OCG VDDA VSSA tanlix_ota
 XCMFB OUTP OUTN SENP SENN VCM VCMC ICMFB VCMB VCMB VDDA VSSA tanlix_cmfb
 XRL OUTP OUTN SUMP SUMN SENP SENN SEL0 SEL1 SEL2 SEL3 SEL4 VDDD VDDA VSSA tanlix_rl_array
+XTRIM SUMP SUMN ITRIM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDDD VDDA VSSA tanlix_trim
 
 * WIRE LOADS
 * wiring between the blocks, estimated for a 300 um by 200 um floorplan at

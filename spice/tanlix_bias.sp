@@ -3,7 +3,7 @@
 * drop sets a headroom (drain sources, feeds, centre-tap sink, OTA booster
 * gate) is a copy of VCM across 22 half-length res_high_po pieces, so B R/2 and
 * F Rfeed stay at 0.30 V over IREF and the resistor corner.
-.subckt tanlix_bias IREF VCM NREF NSENSE AP AN CR UP UN SUMP SUMN VBPC IOTA ICMFB VBOOST VDDA VSSA
+.subckt tanlix_bias IREF VCM NREF NSENSE AP AN CR UP UN SUMP SUMN VBPC IOTA ICMFB VBOOST ITRIM VDDA VSSA
 
 * IREF REFERENCE
 * Sooch cascode: main and cascode share one gate, so every copy's main device
@@ -126,6 +126,11 @@ XCTR5 CR VNR VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200
 XCTR6 CR VNR VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
 XCTR7 CR VNR VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
 XCTR8 CR VNR VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
+
+* TRIM DAC REFERENCE
+* a twentieth of the reference leg, 1.2 uA, cascoded like the other copies
+XTRC ITRIM VCM TRX VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XTRB TRX VNR VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * CASCODE GATES OF THE DEGENERATED SOURCES
 * replica of a reference leg with two more units below its diode, so every

@@ -127,29 +127,14 @@ XCF32 OUT PLATE32 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.10 pF
 XSC32 TAP32 PLATE32 OUT ON32 ONB32 VDDA tanlix_rl_cf_switch
 .ends tanlix_rl_side
 
-* LEVEL SHIFTER
-* Ratioed stage, so the output rests high (tap open) whenever VDDD or SEL is
-* low. The load draws 1 to 3 uA only while SEL is high.
-.subckt tanlix_rl_shift SEL VDDD ON ONB VDDA VSSA
-XN_sel PULL SEL STACK VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.6 V overdrive at 1.62 V still beats the load tenfold
-XN_supply STACK VDDD VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; ignores SEL while VDDD is down
-XP_load PULL VSSA VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weakest practical load
-
-* output buffers
-XP_on ON PULL VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN_on ON PULL VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP_onb ONB ON VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN_onb ONB ON VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends tanlix_rl_shift
-
 * FEEDBACK ARRAY
 .subckt tanlix_rl_array OUTP OUTN SUMP SUMN SENP SENN SEL0 SEL1 SEL2 SEL3 SEL4 VDDD VDDA VSSA
 * select level shifters
-XL2 SEL0 VDDD ON0 ONB0 VDDA VSSA tanlix_rl_shift
-XL4 SEL1 VDDD ON4 ONB4 VDDA VSSA tanlix_rl_shift
-XL8 SEL2 VDDD ON8 ONB8 VDDA VSSA tanlix_rl_shift
-XL16 SEL3 VDDD ON16 ONB16 VDDA VSSA tanlix_rl_shift
-XL32 SEL4 VDDD ON32 ONB32 VDDA VSSA tanlix_rl_shift
+XL2 SEL0 VDDD ON0 ONB0 VDDA VSSA tanlix_level_shift
+XL4 SEL1 VDDD ON4 ONB4 VDDA VSSA tanlix_level_shift
+XL8 SEL2 VDDD ON8 ONB8 VDDA VSSA tanlix_level_shift
+XL16 SEL3 VDDD ON16 ONB16 VDDA VSSA tanlix_level_shift
+XL32 SEL4 VDDD ON32 ONB32 VDDA VSSA tanlix_level_shift
 
 * tap 2 decode, ONB2 = NOT(ON0 OR (ONB4 AND ONB8 AND ONB16 AND ONB32))
 * Tap 2 closes on SEL0, so it is already closed when the logic drops the
