@@ -5,8 +5,13 @@ module tanlix_ctrl_cosim (
   output logic [4:0] sel
 );
 
+  // The adc_bridge gives X between 0.3 and 0.7 VDDD, and Icarus takes both
+  // 0 to X and X to 1 as rising edges, so the raw CLK bit clocked the logic
+  // twice on every edge. The clock is read as high only once it is known high.
+  wire clk = pins[3] === 1'b1;
+
   tanlix_ctrl ctrl (
-    .clk   (pins[3]),
+    .clk   (clk),
     .rst_n (pins[4]),
     .gain  (pins[2:0]),
     .sel   (sel)
