@@ -16,8 +16,9 @@ export FAST_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.2
 
 # FLOORPLAN
-# A fixed die, because some twenty flip-flops at a utilisation would leave
-# less than one pitch of the met4 and met5 straps.
-export DIE_AREA      = 0 0 60 60
-export CORE_AREA     = 5.52 5.44 54.28 54.4
+# A fixed die, because a block this small at a utilisation would leave less
+# than one pitch of the met4 and met5 straps. The 52 flip-flops of the gain
+# and trim word failed detailed placement in CTS on a 60 um die.
+export DIE_AREA      = 0 0 80 80
+export CORE_AREA     = 5.52 5.44 74.06 73.44
 export PLACE_DENSITY = 0.35

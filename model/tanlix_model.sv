@@ -1,4 +1,4 @@
-// Real-number model of the Tanlix front end: gain code, bandwidth, noise floor and offset.
+// Real-number model of the Tanlix front end: gain code, bandwidth, noise floor and trimmed offset.
 `timescale 1ns / 1ps
 
 module tanlix_model #(
@@ -26,12 +26,14 @@ module tanlix_model #(
   parameter real NOISE16_NV = 28.07,
   parameter real NOISE32_NV = 27.75,
   parameter real OFFSET_MV  = 0.0,
+  parameter real TRIM_STEP_MV = 0.50,      // input-referred offset per trim code
   parameter integer SEED    = 1,
   parameter real VCM        = 1.65,
   parameter real STEP_NS    = 1.0          // under a quarter of every loop pole's time constant
 ) (
   input  real        inp, inn,   // input pins, V
   input  logic [4:0] sel,        // SEL4..SEL0 as the level shifters see them (sel[0] gain 2)
+  input  logic [5:0] trim,       // TRIM5..TRIM0 as the level shifters see them, two's complement
   output real        outp, outn  // output pins, V, about VCM
 );
 
@@ -45,7 +47,7 @@ module tanlix_model #(
   real fs2_hz = FS2_HZ, fs4_hz = FS4_HZ, fs8_hz = FS8_HZ, fs16_hz = FS16_HZ, fs32_hz = FS32_HZ;
   real rb_ohm = RB_OHM, a0 = A0, fu_hz = FU_HZ;
   real noise2_nv = NOISE2_NV, noise4_nv = NOISE4_NV, noise8_nv = NOISE8_NV, noise16_nv = NOISE16_NV;
-  real noise32_nv = NOISE32_NV, offset_mv = OFFSET_MV;
+  real noise32_nv = NOISE32_NV, offset_mv = OFFSET_MV, trim_step_mv = TRIM_STEP_MV;
   integer seed = SEED;
 
   initial begin
@@ -70,6 +72,7 @@ module tanlix_model #(
     void'($value$plusargs("tanlix_noise16_nv=%f", noise16_nv));
     void'($value$plusargs("tanlix_noise32_nv=%f", noise32_nv));
     void'($value$plusargs("tanlix_offset_mv=%f", offset_mv));
+    void'($value$plusargs("tanlix_trim_step_mv=%f", trim_step_mv));
     void'($value$plusargs("tanlix_seed=%d", seed));
   end
 
@@ -116,7 +119,7 @@ module tanlix_model #(
   // TIME STEP
   // Each pole advances by its exact step response, so the step only has to
   // resolve the poles, not keep the update stable.
-  real vin, first, vout, nan;
+  real vos_mv, vin, first, vout, nan;
   logic [4:0] closed_sel;   // the select that the factors were worked out for
   logic ready = 1'b0;
 
@@ -132,9 +135,11 @@ module tanlix_model #(
     outn = VCM;
   end
 
+  // Each code is tested on its own, because Icarus 13 finds an all-zero
+  // concatenation unknown.
   always #(STEP_NS) begin
-    if ($isunknown(sel)) begin
-      first = 0.0;   // restart from common mode once the select is known again
+    if ($isunknown(sel) || $isunknown(trim)) begin
+      first = 0.0;   // restart from common mode once both codes are known again
       vout = 0.0;
       outp = nan;
       outn = nan;
@@ -145,7 +150,8 @@ module tanlix_model #(
         closed_sel = sel;
         ready = 1'b1;
       end
-      vin = inp - inn + offset_mv * 1.0e-3 + noise_scale * unit_normal();
+      vos_mv = offset_mv + $signed(trim) * trim_step_mv;
+      vin = inp - inn + vos_mv * 1.0e-3 + noise_scale * unit_normal();
       first = first + (gain * vin - first) * string_factor;
       vout = vout + (first - vout) * loop_factor;
       outp = VCM + 0.5 * vout;
@@ -153,9 +159,9 @@ module tanlix_model #(
     end
   end
 
-  // an unknown select shows on the outputs at once
-  always @(sel) begin
-    if ($isunknown(sel)) begin
+  // an unknown select or trim code shows on the outputs at once
+  always @(sel or trim) begin
+    if ($isunknown(sel) || $isunknown(trim)) begin
       outp = nan;
       outn = nan;
     end

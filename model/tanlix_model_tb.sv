@@ -1,4 +1,4 @@
-// Testbench of tanlix_model: DC gain at a gain code, noise records and a sine record.
+// Testbench of tanlix_model: DC gain and offset at a gain code, noise records and a sine record.
 `timescale 1ns / 1ps
 
 module tanlix_model_tb;
@@ -6,11 +6,13 @@ module tanlix_model_tb;
   localparam real VCM = 1.65;
   localparam real SAMPLE_NS = 10.0;   // record and averaging interval
   localparam integer SAMPLES_PER_MEAN = 10;   // noise records hold 100 ns means
+  localparam real OFFSET_MEAN_NS = 200000.0;   // the noise moves the mean by about 2 uV at the input
 
   real inp = VCM, inn = VCM, outp, outn;
   logic [4:0] sel = 5'b00001;
+  logic [5:0] trim = 6'd0;
 
-  tanlix_model dut (.inp(inp), .inn(inn), .sel(sel), .outp(outp), .outn(outn));
+  tanlix_model dut (.inp(inp), .inn(inn), .sel(sel), .trim(trim), .outp(outp), .outn(outn));
 
   // HELPERS
   function automatic logic [4:0] code(input integer gain);
@@ -52,6 +54,17 @@ module tanlix_model_tb;
     #2000;
     average(50000.0, high);
     measured = (high - low) / (2.0 * half);
+  endtask
+
+  // Input-referred offset at zero differential input, in mV, over the gain
+  // that the model shows at the same code
+  task automatic measure_offset(input integer gain, output real offset_mv);
+    real measured, mean;
+    measure_gain(gain, measured);
+    drive(0.0);
+    #2000;
+    average(OFFSET_MEAN_NS, mean);
+    offset_mv = mean / measured * 1.0e3;
   endtask
 
   task automatic record(input string path, input real span_ns);
@@ -97,19 +110,27 @@ module tanlix_model_tb;
 
   // TESTS
   // +test=gain +gain=N    DC gain at one code
+  // +test=offset +gain=N  input-referred offset at one code, 200 us mean at zero input
   // +test=sweep           DC gain at every code, then a zero-input record at each
   // +test=noise           DC gain at every code, then 1.024 ms of 100 ns means at zero input
   // +test=spectrum        gain 2, 0.8 Vpp differential at 100 kHz, 64 periods
+  // +trim=N               trim code from -32 to 31 in every test, 0 by default
   string test;
-  integer gain;
+  integer gain, trim_code;
   real measured;
 
   initial begin
     if (!$value$plusargs("test=%s", test)) test = "gain";
     if (!$value$plusargs("gain=%d", gain)) gain = 16;
+    if (!$value$plusargs("trim=%d", trim_code)) trim_code = 0;
+    if (trim_code < -32 || trim_code > 31) $fatal(1, "trim %0d outside -32 to 31", trim_code);
+    trim = trim_code[5:0];
     if (test == "gain") begin
       measure_gain(gain, measured);
       $display("model_gain = %.6f", measured);
+    end else if (test == "offset") begin
+      measure_offset(gain, measured);
+      $display("model_offset_mv = %.6f", measured);
     end else if (test == "sweep") begin
       for (gain = 2; gain <= 32; gain *= 2) begin
         measure_gain(gain, measured);

@@ -1,38 +1,46 @@
-// Gain-select sequencer for the Tanlix feedback taps, VDDD domain.
+// Gain-select sequencer and offset-trim register for Tanlix, VDDD domain.
 module tanlix_ctrl (
   input  logic       clk,
-  input  logic       rst_n,   // asynchronous to clk, synchronised here
-  input  logic [2:0] gain,    // 0 to 4 for gain 2 to 32, 5 to 7 reserved; asynchronous pins
-  output logic [4:0] sel      // one tap line per gain, sel[0] for gain 2
+  input  logic       rst_n,      // asynchronous to clk, synchronised here
+  input  logic [2:0] gain,       // 0 to 4 for gain 2 to 32, 5 to 7 reserved; asynchronous pins
+  input  logic [5:0] trim,       // two's complement, -32 to 31; asynchronous pins
+  output logic [4:0] sel,        // one tap line per gain, sel[0] for gain 2
+  output logic [5:0] trim_line   // applied trim code, to the level shifters
 );
 
   localparam logic [2:0] LAST_CODE = 3'd4;
 
   // SYNCHRONISERS
+  // GAIN and TRIM are one word {gain, trim}, so a gain and the trim that
+  // goes with it are always taken together.
   logic [1:0] reset_sync;
-  logic [2:0] gain_meta;
-  logic [2:0] gain_sync;
-  logic [2:0] gain_held;
-  logic [2:0] gain_older;
+  logic [8:0] pins_meta;
+  logic [8:0] pins_sync;
+  logic [8:0] pins_held;
+  logic [8:0] pins_older;
 
   always_ff @(posedge clk) begin
     reset_sync <= {reset_sync[0], rst_n};
-    gain_meta  <= gain;
-    gain_sync  <= gain_meta;
-    gain_held  <= gain_sync;
-    gain_older <= gain_held;
+    pins_meta  <= {gain, trim};
+    pins_sync  <= pins_meta;
+    pins_held  <= pins_sync;
+    pins_older <= pins_held;
   end
 
-  // A code is taken once three edges in a row have seen it. A pulse shorter
-  // than two clocks spans two edges at most, so it is never taken. A
-  // reserved code is never taken, so the present gain stays.
-  wire in_reset = !reset_sync[1];
-  wire gain_stable = gain_sync == gain_held && gain_held == gain_older;
-  wire gain_valid = gain_sync <= LAST_CODE;
+  // A word is taken once three edges in a row have seen it. A pulse shorter
+  // than two clocks on any line spans two edges at most, so it is never
+  // taken. A reserved gain code is never taken, so the present gain and the
+  // present trim both stay.
+  wire       in_reset = !reset_sync[1];
+  wire [2:0] gain_sync = pins_sync[8:6];
+  wire [5:0] trim_sync = pins_sync[5:0];
+  wire       pins_stable = pins_sync == pins_held && pins_held == pins_older;
+  wire       gain_valid = gain_sync <= LAST_CODE;
 
   // TAP SEQUENCER
   // Outside reset, target only moves while sel is settled on it, so during an
-  // overlap the newer tap is always the wanted one.
+  // overlap the newer tap is always the wanted one. trim_line moves on the
+  // same edge as target.
   logic [2:0] target;
   wire  [4:0] wanted = 5'b00001 << target;
 
@@ -49,6 +57,7 @@ module tanlix_ctrl (
 
   always_ff @(posedge clk) begin
     if (in_reset) begin
+      trim_line <= 6'd0;                    // no loop to keep closed, cleared at once
       if (sel[0]) begin
         sel    <= 5'b00001;
         target <= 3'd0;
@@ -60,7 +69,10 @@ module tanlix_ctrl (
         target <= 3'd0;
       end
     end else if (sel == wanted) begin
-      if (gain_stable && gain_valid) target <= gain_sync;
+      if (pins_stable && gain_valid) begin
+        target    <= gain_sync;
+        trim_line <= trim_sync;
+      end
     end else if ((sel & wanted) != 5'b00000) begin
       sel <= wanted;                        // new tap is closed, open the old
     end else begin

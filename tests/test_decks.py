@@ -268,5 +268,24 @@ class VcmPin(DeckCase):
             self.assertTrue(value is None or abs(value) > 100, f"{name} = {value}")
 
 
+# TRIM PINS OF THE LOGIC
+class TrimPins(DeckCase):
+    # ctrl.inc's trim parameter and pin sources alone, with the override
+    # after them as signoff appends it
+    def test_every_code_gives_its_twos_complement_bits(self):
+        lines = [line for line in read(os.path.join(BENCHES, "ctrl.inc")).splitlines()
+                 if re.match(r"(?i)^(\.param trim(_code)?|ETRIM_PIN\d)\b", line)]
+        self.assertEqual(len(lines), 8)
+        control = "\n".join([".control", "op"] + [f"let bit{line} = v(trim_pin{line})" for line in range(6)]
+                            + [f"print bit{line}" for line in range(6)] + [".endc"])
+        for trim in range(-32, 32):
+            with self.subTest(trim=trim):
+                netlist = "\n".join(["VDDD vddd 0 1.62"] + lines + [f".param trim={float(trim)}"])
+                log, figures = simulate("Trim pins of ctrl.inc", netlist, control)
+                self.assertClean(log)
+                bits = [self.figure(figures, f"bit{line}") for line in range(6)]
+                self.assertEqual(bits, [1.62 if (trim & 63) >> line & 1 else 0.0 for line in range(6)])
+
+
 if __name__ == "__main__":
     unittest.main()

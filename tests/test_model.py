@@ -209,6 +209,23 @@ class Model(unittest.TestCase):
         log = self.run_model("+tanlix_offset_mv=-10")
         self.assertAlmostEqual(float(re.search(r"offset output=(\S+)", log).group(1)), -0.32, delta=1e-5)
 
+    def test_trim_adds_a_step_per_code_at_the_input(self):
+        # gain 32, so each 0.5 mV step is 16 mV at the output
+        outputs = {int(code): float(value) for code, value in re.findall(r"trim=(-?\d+) output=(\S+)", self.run_model())}
+        self.assertEqual(sorted(outputs), [-32, -1, 1, 31])
+        for code, value in outputs.items():
+            with self.subTest(trim=code):
+                self.assertAlmostEqual(value, code * 0.5e-3 * 32, delta=1e-6)
+        log = self.run_model("+tanlix_trim_step_mv=2", "+tanlix_offset_mv=-10")
+        outputs = {int(code): float(value) for code, value in re.findall(r"trim=(-?\d+) output=(\S+)", log)}
+        self.assertAlmostEqual(outputs[-32], (-10 - 64) * 1e-3 * 32, delta=1e-5)
+        self.assertAlmostEqual(outputs[31], (-10 + 62) * 1e-3 * 32, delta=1e-5)
+
+    def test_unknown_trim_gives_nan_then_recovers(self):
+        log = self.run_model()
+        self.assertRegex(log, r"unknown trim outp=nan outn=nan")
+        self.assertAlmostEqual(float(re.search(r"trim recovered output=(\S+)", log).group(1)), 0, delta=1e-9)
+
     def test_plusarg_overrides_a_parameter(self):
         measured = self.gains(self.run_model("+tanlix_rl16_ohm=8"))
         self.assertAlmostEqual(measured[4][1], 8, delta=1e-3)
@@ -225,6 +242,37 @@ class Model(unittest.TestCase):
                         self.assertGreater(value, 1e-6)
                     else:
                         self.assertLess(value, 1e-9)
+
+
+class ModelBenchOffset(unittest.TestCase):
+    # the testbench that benches/model.py runs, at default parameters
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.binary = os.path.join(cls.folder.name, "model_tb.vvp")
+        subprocess.run(["iverilog", "-g2012", "-o", cls.binary]
+                       + [os.path.join(ROOT, source) for source in model.MODEL_SOURCES],
+                       check=True, capture_output=True)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def offset(self, *arguments):
+        result = subprocess.run(["vvp", "-n", self.binary, "+test=offset", *arguments], cwd=self.folder.name,
+                                capture_output=True, text=True, timeout=120)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        return model.read_figures(result.stdout, ("model_offset_mv",))["model_offset_mv"]
+
+    def test_offset_follows_the_trim_code(self):
+        self.assertAlmostEqual(self.offset("+trim=-7"), -3.5, delta=0.02)
+        self.assertAlmostEqual(self.offset("+gain=32", "+trim=-32", "+tanlix_offset_mv=1.25"), -14.75, delta=0.02)
+
+    def test_trim_outside_the_code_range_fails(self):
+        result = subprocess.run(["vvp", "-n", self.binary, "+test=offset", "+trim=32"], cwd=self.folder.name,
+                                capture_output=True, text=True, timeout=120)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("model_offset_mv", result.stdout)
 
 
 # RECORDS

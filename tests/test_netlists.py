@@ -167,6 +167,10 @@ class Decks(unittest.TestCase):
         self.assertRegex(text, r"(?m)^\.model to_logic adc_bridge\(in_low=\{0\.3\*vddd\} in_high=\{0\.7\*vddd\}\)")
         for line in range(5):
             self.assertRegex(text, rf"(?m)^RSEL{line} drive{line} sel{line} 1k\b")
+        for line in range(6):
+            self.assertRegex(text, rf"(?m)^ETRIM_PIN{line} trim_pin{line} 0 vddd 0 ")
+            self.assertRegex(text, rf"(?m)^RTRIM{line} trim_drive{line} trim{line} 1k\b")
+            self.assertRegex(text, rf"(?m)^CTRIM{line} trim{line} 0 10f\b")
         for deck in ("benches/tran.sp", "benches/gain_change.sp", "benches/gain_change_g32.sp"):
             with self.subTest(deck=deck):
                 text = with_bench_includes(deck)

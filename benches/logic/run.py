@@ -31,7 +31,7 @@ def read_count(text, name):
 
 
 def simulate(top, model, out):
-    sources = [RTL, model, BENCH / "tap_monitor.sv", BENCH / f"{top}.sv"]
+    sources = [RTL, model, BENCH / "tap_monitor.sv", BENCH / "trim_monitor.sv", BENCH / f"{top}.sv"]
     image = out / f"{top}.vvp"
     log = out / f"{top}.log"
     compile_run = subprocess.run(

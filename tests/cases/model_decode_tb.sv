@@ -1,14 +1,15 @@
-// Tap decode, gain, sign, offset and noise of tanlix_model with round parameters.
+// Tap decode, gain, sign, offset, trim and noise of tanlix_model with round parameters.
 `timescale 1ns / 1ps
 
 module model_decode_tb;
   real inp = 1.65, inn = 1.65, outp, outn;
   logic [4:0] sel = 5'b00000;
+  logic [5:0] trim = 6'd0;
 
   tanlix_model #(.TRANSFER(1.0), .R_OHM(1.0), .RL2_OHM(2.0), .RL4_OHM(4.0), .RL8_OHM(8.0), .RL16_OHM(16.0),
                  .RL32_OHM(32.0), .RB_OHM(1.0e6), .A0(1.0e12), .NOISE2_NV(0.0), .NOISE4_NV(0.0),
                  .NOISE8_NV(0.0), .NOISE16_NV(0.0), .NOISE32_NV(0.0))
-    dut (.inp(inp), .inn(inn), .sel(sel), .outp(outp), .outn(outn));
+    dut (.inp(inp), .inn(inn), .sel(sel), .trim(trim), .outp(outp), .outn(outn));
 
   task automatic show(input logic [4:0] code);
     sel = code;
@@ -27,6 +28,8 @@ module model_decode_tb;
     end
     $display("noise sel=%b rms=%.9f", code, $sqrt(sum / 2000) / gain);
   endtask
+
+  int trims [4] = '{-32, -1, 1, 31};
 
   initial begin
     inp = 1.655;
@@ -53,6 +56,17 @@ module model_decode_tb;
     inn = 1.65;
     #5000;
     $display("offset output=%.6f", outp - outn);
+    foreach (trims[index]) begin
+      trim = trims[index];
+      #5000;
+      $display("trim=%0d output=%.6f", trims[index], outp - outn);
+    end
+    trim = 6'b0x0000;
+    #0.5;
+    $display("unknown trim outp=%f outn=%f", outp, outn);
+    trim = 6'd0;
+    #5000;
+    $display("trim recovered output=%.6f", outp - outn);
     noise(5'b00001, 2.0);
     noise(5'b00010, 4.0);
     noise(5'b00100, 8.0);
