@@ -8,16 +8,18 @@ tanlix_model (model/tanlix_model.sv) stands in for the macro in the chip team's 
 |---|---|---|---|
 | inp, inn | input | real | input pins, V |
 | sel[4:0] | input | logic | SEL4 to SEL0 as the level shifters see them, sel[0] for gain 2 |
+| trim[5:0] | input | logic | TRIM5 to TRIM0 as the level shifters see them, two's complement (-32 to +31) |
 | outp, outn | output | real | output pins, V, about VCM = 1.65 V |
 
 ## Equations
 
-The taps are decoded as the level shifters do it. Tap 2 is closed when sel[0] is high or when no other line is high, and taps 4, 8, 16 and 32 follow sel[1] to sel[4]. With two taps closed the lower gain wins, because the closed tap nearer the outputs shorts the rest of the string. An X or Z on any select line puts NaN on both outputs at once, and the model restarts from common mode when the select is known again.
+The taps are decoded as the level shifters do it. Tap 2 is closed when sel[0] is high or when no other line is high, and taps 4, 8, 16 and 32 follow sel[1] to sel[4]. With two taps closed the lower gain wins, because the closed tap nearer the outputs shorts the rest of the string. An X or Z on any select or trim line puts NaN on both outputs at once, and the model restarts from common mode when both codes are known again.
 
 For the closed tap k, with RL_k the string's resistance from the outputs to the sensed tap and R the core's resistor (both differential):
 
 - beta_k = Rb / (Rb + RL_k), the share of the output that the bleed Rb leaves at the OTA inputs
 - G_k = T (RL_k / R) / (1 + 1 / (A0 beta_k)), with T the core's transfer (voltage across R over Vin) and A0 the OTA's open-loop gain
+- Vos = OFFSET_MV + trim TRIM_STEP_MV, with trim the signed code on the trim lines
 - vin = (inp - inn) + Vos + en_k sqrt(B) n, with en_k the input density at tap k, n a unit normal draw per step and B = 1 / (2 STEP) the noise bandwidth
 - H_k(s) = G_k / ((1 + s / (2 pi fs_k)) (1 + s / (2 pi beta_k fu))), the string's own pole times the loop pole
 - outp = VCM + vout / 2, outn = VCM - vout / 2
@@ -39,6 +41,7 @@ The defaults are the tt figures of the model bench, so the model runs without a 
 | FU_HZ | Hz | model_ota.sp, unity-gain frequency | 30.10e6 |
 | NOISE2_NV to NOISE32_NV | nV/rtHz | noise.sp at each gain, at 100 kHz | 35.46, 30.64, 28.81, 28.07, 27.75 |
 | OFFSET_MV | mV | offset.sp at gain 16, at the model bench's own sample | 0.0 |
+| TRIM_STEP_MV | mV | input-referred offset per trim code, the trim DAC's nominal step | 0.50 |
 | SEED | | fixed seed of the noise draws | 1 |
 | VCM | V | output common mode, fixed | 1.65 |
 | STEP_NS | ns | time step, chosen | 1.0 |
@@ -127,6 +130,8 @@ For another corner, pass the plusargs file that the model bench wrote in that co
 ```
 vvp -n tanlix.vvp $(cat build/sim_model/spec/model/ss_hot/tanlix_model.plusargs)
 ```
+
+The model testbench (model/tanlix_model_tb.sv) applies the trim code given by `+trim=N`, 0 by default, in every test. Its offset test, `+test=offset +gain=N`, measures the gain at the code as the gain test does, then prints `model_offset_mv`, the mean differential output over 200 us at zero input divided by that gain. The noise moves that figure by about 2 uV.
 
 ## Recorded runs
 
