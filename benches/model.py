@@ -15,6 +15,7 @@ from thd import read_wave  # noqa: E402
 GAIN = 16
 TAPS = (2, 4, 8, 16, 32)
 CIRCUIT_GAINS = (16, 32)       # gains at which the model's gain is held to the circuit's
+TRIM_ENDS = (31, -32)          # codes at which the model's offset is held to the circuit's
 SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 MODEL_SOURCES = ("model/tanlix_model.sv", "model/tanlix_model_tb.sv")
 NGSPICE_SECONDS = 600
@@ -28,7 +29,7 @@ NOISE_LEAST_BINS = 400         # 1.024 ms records give 502; fewer means a short 
 # deck, gain, the figures that it must print, and the suffix they are kept under
 DECKS = tuple(
     [("model_circuit.sp", gain, ("circuit_gain",), f"{gain}") for gain in CIRCUIT_GAINS]
-    + [("model_core.sp", GAIN, ("core_transfer", "core_r_ohm"), ""),
+    + [("model_core.sp", GAIN, ("core_transfer", "core_r_ohm", "trim_step_mv"), ""),
        ("model_string.sp", GAIN, tuple(f"string_rl{tap}_ohm" for tap in TAPS)
         + tuple(f"string_pole{tap}_hz" for tap in TAPS), ""),
        ("model_ota.sp", GAIN, ("ota_a0", "ota_fu_hz", "ota_beta16"), "")]
@@ -46,12 +47,16 @@ class BenchError(Exception):
 
 
 # DECKS
-def compose(text, header, netlist, gain=GAIN, root=ROOT):
-    """The deck with the corner's header and cells after its title, and its own includes resolved."""
+def compose(text, header, netlist, gain=GAIN, root=ROOT, trim=None):
+    """The deck with the corner's header and cells after its title, and its own includes resolved.
+    A trim code goes last, after the default that the bench fixture sets."""
     lines = text.splitlines()
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
         raise BenchError("deck has no title line")
     body = resolve_includes(lines[1:], root)
+    if trim is not None:
+        end = max((index for index, line in enumerate(body) if line.strip().lower() == ".end"), default=len(body))
+        body = body[:end] + [f".param trim={trim}"] + body[end:]
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".param gain={gain}"] + body) + "\n"
 
 
@@ -96,10 +101,10 @@ def read_figures(log, names):
     return found
 
 
-def simulate(deck, names, folder, header, netlist, gain=GAIN, suffix=""):
+def simulate(deck, names, folder, header, netlist, gain=GAIN, suffix="", trim=None):
     with open(os.path.join(ROOT, "benches", deck)) as handle:
-        text = compose(handle.read(), header, netlist, gain)
-    name = os.path.splitext(deck)[0] + (f"_g{gain}" if suffix else "")
+        text = compose(handle.read(), header, netlist, gain, trim=trim)
+    name = os.path.splitext(deck)[0] + (f"_g{gain}" if suffix else "") + (f"_trim{trim}" if trim is not None else "")
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -130,6 +135,7 @@ def parameters(figures):
         "a0": figures["ota_a0"],
         "fu_hz": figures["ota_fu_hz"],
         "offset_mv": figures["vos_mv"],
+        "trim_step_mv": figures["trim_step_mv"],
     }
     for tap in TAPS:
         values[f"rl{tap}_ohm"] = figures[f"string_rl{tap}_ohm"]
@@ -208,6 +214,8 @@ def main():
     figures = {}
     for deck, gain, names, suffix in DECKS:
         figures.update(simulate(deck, names, folder, header, netlist, gain, suffix))
+    for code in TRIM_ENDS:
+        figures.update(simulate("offset.sp", ("vos_mv",), folder, header, netlist, GAIN, f"_trim{code}", code))
 
     values = parameters(figures)
     arguments = plusargs(values)
@@ -220,6 +228,9 @@ def main():
         if os.path.exists(path):
             os.remove(path)
     gains = read_gains(run_model(folder, ["+test=noise"] + arguments), TAPS)
+    model_offsets = {code: read_figures(run_model(folder, ["+test=offset", f"+gain={GAIN}", f"+trim={code}"]
+                                                  + arguments), ("model_offset_mv",))["model_offset_mv"]
+                     for code in TRIM_ENDS}
 
     # every figure is worked out before any is printed, so a failure prints none
     results = []
@@ -235,6 +246,11 @@ def main():
         results += [(f"circuit_noise_nv_g{gain}", f"{circuit_noise:.3f}"),
                     (f"model_noise_nv_g{gain}", f"{model_noise:.3f}"),
                     (f"noise_error_pct_g{gain}", f"{(model_noise / circuit_noise - 1) * 100:.2f}")]
+    for code in TRIM_ENDS:
+        circuit_offset = figures[f"vos_mv_trim{code}"]
+        results += [(f"circuit_offset_mv_trim{code}", f"{circuit_offset:.4f}"),
+                    (f"model_offset_mv_trim{code}", f"{model_offsets[code]:.4f}"),
+                    ("trim_offset_error_pct", f"{(model_offsets[code] / circuit_offset - 1) * 100:.3f}")]
     for name, value in results:
         print(f"{name} = {value}")
 

@@ -26,7 +26,7 @@ module tanlix_model #(
   parameter real NOISE16_NV = 28.07,
   parameter real NOISE32_NV = 27.75,
   parameter real OFFSET_MV  = 0.0,
-  parameter real TRIM_STEP_MV = 0.50,      // input-referred offset per trim code
+  parameter real TRIM_STEP_MV = 0.50,      // input-referred offset that one trim code takes off
   parameter integer SEED    = 1,
   parameter real VCM        = 1.65,
   parameter real STEP_NS    = 1.0          // under a quarter of every loop pole's time constant
@@ -150,7 +150,7 @@ module tanlix_model #(
         closed_sel = sel;
         ready = 1'b1;
       end
-      vos_mv = offset_mv + $signed(trim) * trim_step_mv;
+      vos_mv = offset_mv - $signed(trim) * trim_step_mv;   // positive codes lower the offset
       vin = inp - inn + vos_mv * 1.0e-3 + noise_scale * unit_normal();
       first = first + (gain * vin - first) * string_factor;
       vout = vout + (first - vout) * loop_factor;

@@ -128,9 +128,9 @@ XCTR7 CR VNR VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200
 XCTR8 CR VNR VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
 
 * TRIM DAC REFERENCE
-* a twentieth of the reference leg, 1.2 uA, cascoded like the other copies
-XTRC ITRIM VCM TRX VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XTRB TRX VNR VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* a fifth of the reference leg, 4.9 uA, cascoded like the other copies
+XTRC ITRIM VCM TRX VSSA sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XTRB TRX VNR VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * CASCODE GATES OF THE DEGENERATED SOURCES
 * replica of a reference leg with two more units below its diode, so every

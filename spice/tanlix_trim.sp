@@ -1,8 +1,8 @@
 * Signed offset-trim DAC. Every bit steers its PMOS units either into SUM or
 * into VSSA: bits 0 to 4 into SUMP, bit 5 (weight -32) into SUMN. The
 * differential current into SUM is therefore the two's complement code times
-* one unit, and code 0 injects nothing. Each unit carries ITRIM/15, and ITRIM
-* is a twentieth of VCM/(22 Rp) from tanlix_bias, so the input-referred step
+* one unit, and code 0 injects nothing. Each unit carries ITRIM/60, and ITRIM
+* is a fifth of VCM/(22 Rp) from tanlix_bias, so the input-referred step
 * is I_unit R/2 = VCM/3300, about 0.5 mV, a ratio of piece counts times VCM
 * over the resistor corner and temperature.
 .subckt tanlix_trim SUMP SUMN ITRIM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDDD VDDA VSSA
@@ -17,7 +17,9 @@ XL4 TRIM4 VDDD ON4 ONB4 VDDA VSSA tanlix_level_shift
 XL5 TRIM5 VDDD ON5 ONB5 VDDA VSSA tanlix_level_shift
 
 * REFERENCE
-* 15 units in parallel take ITRIM (1.2 uA), so each unit copies 82 nA.
+* 60 units in parallel take ITRIM (4.9 uA), so each unit copies 82 nA. At
+* full code the units copy the reference's noise 32/60 times; with 15 units
+* at 1.2 uA the IREF copy alone added 8 nV/rtHz at the input.
 * 20 um is the longest the kit's model covers, and 2/20 keeps the unit's
 * current mismatch near 1.5 %, so the major carry (32 units against 31) stays
 * monotonic by a wide margin.
@@ -36,6 +38,51 @@ XREF12 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.
 XREF13 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XREF14 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XREF15 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF16 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF17 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF18 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF19 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF20 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF21 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF22 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF23 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF24 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF25 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF26 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF27 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF28 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF29 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF30 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF31 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF32 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF33 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF34 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF35 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF36 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF37 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF38 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF39 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF40 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF41 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF42 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF43 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF44 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF45 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF46 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF47 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF48 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF49 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF50 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF51 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF52 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF53 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF54 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF55 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF56 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF57 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF58 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF59 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREF60 ITRIM ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * UNITS
 * the drains of each bit's units join at D0 to D5

@@ -25,7 +25,7 @@ def read(path):
 # BLOCK FIGURES OF A CORNER
 BLOCK_FIGURES = {
     "core_transfer": 1.001, "core_r_ohm": 12e3, "ota_a0": 5000.0, "ota_fu_hz": 30e6, "ota_beta16": 0.25,
-    "vos_mv": -1.5,
+    "vos_mv": -1.5, "trim_step_mv": 0.51,
     "string_rl2_ohm": 24e3, "string_rl4_ohm": 48e3, "string_rl8_ohm": 96e3, "string_rl16_ohm": 192e3,
     "string_rl32_ohm": 384e3,
     "string_pole2_hz": 4e6, "string_pole4_hz": 3.5e6, "string_pole8_hz": 3.5e6, "string_pole16_hz": 5e6,
@@ -136,7 +136,7 @@ class Parameters(unittest.TestCase):
         self.assertIn("+tanlix_offset_mv=-1.5", arguments)
         self.assertIn("+tanlix_noise2_nv=35", arguments)
         self.assertIn("+tanlix_rl32_ohm=384000", arguments)
-        self.assertEqual(len(arguments), 21)
+        self.assertEqual(len(arguments), 22)
 
 
 class BenchFailures(unittest.TestCase):
@@ -215,11 +215,11 @@ class Model(unittest.TestCase):
         self.assertEqual(sorted(outputs), [-32, -1, 1, 31])
         for code, value in outputs.items():
             with self.subTest(trim=code):
-                self.assertAlmostEqual(value, code * 0.5e-3 * 32, delta=1e-6)
+                self.assertAlmostEqual(value, -code * 0.5e-3 * 32, delta=1e-6)
         log = self.run_model("+tanlix_trim_step_mv=2", "+tanlix_offset_mv=-10")
         outputs = {int(code): float(value) for code, value in re.findall(r"trim=(-?\d+) output=(\S+)", log)}
-        self.assertAlmostEqual(outputs[-32], (-10 - 64) * 1e-3 * 32, delta=1e-5)
-        self.assertAlmostEqual(outputs[31], (-10 + 62) * 1e-3 * 32, delta=1e-5)
+        self.assertAlmostEqual(outputs[-32], (-10 + 64) * 1e-3 * 32, delta=1e-5)
+        self.assertAlmostEqual(outputs[31], (-10 - 62) * 1e-3 * 32, delta=1e-5)
 
     def test_unknown_trim_gives_nan_then_recovers(self):
         log = self.run_model()
@@ -265,8 +265,8 @@ class ModelBenchOffset(unittest.TestCase):
         return model.read_figures(result.stdout, ("model_offset_mv",))["model_offset_mv"]
 
     def test_offset_follows_the_trim_code(self):
-        self.assertAlmostEqual(self.offset("+trim=-7"), -3.5, delta=0.02)
-        self.assertAlmostEqual(self.offset("+gain=32", "+trim=-32", "+tanlix_offset_mv=1.25"), -14.75, delta=0.02)
+        self.assertAlmostEqual(self.offset("+trim=-7"), 3.5, delta=0.02)
+        self.assertAlmostEqual(self.offset("+gain=32", "+trim=-32", "+tanlix_offset_mv=1.25"), 17.25, delta=0.02)
 
     def test_trim_outside_the_code_range_fails(self):
         result = subprocess.run(["vvp", "-n", self.binary, "+test=offset", "+trim=32"], cwd=self.folder.name,

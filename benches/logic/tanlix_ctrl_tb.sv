@@ -128,7 +128,7 @@ module tanlix_ctrl_tb;
     inp = VCM; inn = VCM;
     measured = (high - low) / (2.0 * INPUT_DIFF);
     offset_mv = (high + low) / 2.0 / measured * 1.0e3;
-    expected_mv = $signed(trim_code) * TRIM_STEP_MV;
+    expected_mv = -1.0 * $signed(trim_code) * TRIM_STEP_MV;
     if (!(measured >= gain_of(code) * (1.0 - GAIN_TOLERANCE) &&
           measured <= gain_of(code) * (1.0 + GAIN_TOLERANCE)))
       fail($sformatf("%s: model gain %0.4f, expected %0.0f", what, measured, gain_of(code)));

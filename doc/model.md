@@ -19,7 +19,7 @@ For the closed tap k, with RL_k the string's resistance from the outputs to the 
 
 - beta_k = Rb / (Rb + RL_k), the share of the output that the bleed Rb leaves at the OTA inputs
 - G_k = T (RL_k / R) / (1 + 1 / (A0 beta_k)), with T the core's transfer (voltage across R over Vin) and A0 the OTA's open-loop gain
-- Vos = OFFSET_MV + trim TRIM_STEP_MV, with trim the signed code on the trim lines
+- Vos = OFFSET_MV - trim TRIM_STEP_MV, with trim the signed code on the trim lines, since positive codes lower the offset
 - vin = (inp - inn) + Vos + en_k sqrt(B) n, with en_k the input density at tap k, n a unit normal draw per step and B = 1 / (2 STEP) the noise bandwidth
 - H_k(s) = G_k / ((1 + s / (2 pi fs_k)) (1 + s / (2 pi beta_k fu))), the string's own pole times the loop pole
 - outp = VCM + vout / 2, outn = VCM - vout / 2
