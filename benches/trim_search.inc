@@ -1,9 +1,12 @@
 * TRIM SEARCH
 * The microcontroller's procedure at one gain, inputs at VCM: read the
-* offset at code 0, jump by the offset over the nominal step, and keep
-* jumping while the reading improves. Positive codes lower the offset. The
-* deck provides VCODE, the node vos (input-referred offset, mV) and the
-* variable trim_step_mv, and finds trim_code and trim_offset_mv.
+* offset at code 0, jump by the reading over the nominal step while that
+* improves it, then walk one code at a time towards zero offset while that
+* improves it. The walk finds the best code where the true step is off the
+* nominal one, and it always reads the neighbour on the side of zero, unless
+* a jump has read it already. Positive codes lower the offset. The deck
+* provides VCODE, the node vos (input-referred offset, mV) and the variable
+* trim_step_mv, and finds trim_code and trim_offset_mv.
 * trim_ok stays 0 unless every reading is fresh and below 100 mV, because a
 * missing node leaves no vector and a dead or railed circuit reads far
 * beyond any offset the trim can reach.
@@ -11,6 +14,8 @@ set trim_ok = 0
 set trim_code = 0
 set trim_offset_mv = 0
 set trim_reads = 1
+set trim_seen = ( 0 )
+set trim_seen_mv = ( 0 )
 alter VCODE dc=0
 op
 let reading = v(vos)
@@ -18,10 +23,12 @@ let valid = abs(reading) lt 100
 if valid
   set trim_ok = 1
   set trim_offset_mv = "$&reading"
+  set trim_seen_mv = ( $trim_offset_mv )
 end
 
+* JUMPS
 if $trim_ok
-  repeat 6
+  repeat 4
     let target = $trim_code + nint($trim_offset_mv / $trim_step_mv)
     if target gt 31
       let target = 31
@@ -47,10 +54,65 @@ if $trim_ok
     if $trim_ok eq 0
       break
     end
+    set trim_reading = "$&reading"
+    set trim_seen = ( $trim_seen $trim_try )
+    set trim_seen_mv = ( $trim_seen_mv $trim_reading )
 
     if abs(reading) lt abs($trim_offset_mv)
       set trim_code = $trim_try
-      set trim_offset_mv = "$&reading"
+      set trim_offset_mv = $trim_reading
+    else
+      break
+    end
+  end
+end
+
+* WALK
+if $trim_ok
+  repeat 4
+    if $trim_offset_mv gt 0
+      let target = $trim_code + 1
+    else
+      let target = $trim_code - 1
+    end
+    if (target gt 31) | (target lt -32)
+      break
+    end
+    set trim_try = "$&target"
+
+    set trim_known = 0
+    set seenindex = 1
+    foreach trim_code_seen $trim_seen
+      if $trim_code_seen eq $trim_try
+        set trim_known = 1
+        set trim_reading = $trim_seen_mv[$seenindex]
+      end
+      let next = $seenindex + 1
+      set seenindex = "$&next"
+    end
+
+    if $trim_known eq 0
+      alter VCODE dc=$trim_try
+      set trim_ok = 0
+      op
+      let reading = v(vos)
+      let valid = abs(reading) lt 100
+      if valid
+        set trim_ok = 1
+      end
+      let reads = $trim_reads + 1
+      set trim_reads = "$&reads"
+      if $trim_ok eq 0
+        break
+      end
+      set trim_reading = "$&reading"
+      set trim_seen = ( $trim_seen $trim_try )
+      set trim_seen_mv = ( $trim_seen_mv $trim_reading )
+    end
+
+    if abs($trim_reading) lt abs($trim_offset_mv)
+      set trim_code = $trim_try
+      set trim_offset_mv = $trim_reading
     else
       break
     end

@@ -39,7 +39,7 @@ class Circuits(unittest.TestCase):
     def test_circuits_exist(self):
         names = {os.path.basename(path) for path in CIRCUITS}
         for cell in ("tanlix.sp", "tanlix_core.sp", "tanlix_core_load.sp", "tanlix_bias.sp", "tanlix_ota.sp",
-                     "tanlix_cmfb.sp", "tanlix_rl_array.sp"):
+                     "tanlix_cmfb.sp", "tanlix_rl_array.sp", "tanlix_trim.sp", "tanlix_level_shift.sp"):
             self.assertIn(cell, names)
 
     def test_only_kit_devices_and_own_cells(self):
@@ -117,6 +117,37 @@ class GainPieces(unittest.TestCase):
         for tap, pieces in taps.items():
             with self.subTest(tap=tap):
                 self.assertEqual(2 * pieces / len(resistor), int(tap[3:]))
+
+
+class TrimUnits(unittest.TestCase):
+    def setUp(self):
+        self.cards = [card.split() for card in cards(os.path.join(ROOT, "spice", "tanlix_trim.sp"))]
+
+    def test_bits_are_binary_counts_of_one_unit(self):
+        units = [card for card in self.cards if card[0].upper().startswith("XU")]
+        sizes = {tuple(field for field in card if field.startswith(("w=", "l="))) for card in units}
+        self.assertEqual(len(sizes), 1, sizes)
+        counts = {}
+        for card in units:
+            self.assertEqual(card[2:5], ["ITRIM", "VDDA", "VDDA"], card[0])
+            counts[card[1]] = counts.get(card[1], 0) + 1
+        self.assertEqual(counts, {f"D{bit}": 2 ** bit for bit in range(6)})
+
+    def test_reference_is_sixty_units_of_the_same_device(self):
+        units = {tuple(field for field in card if field.startswith(("w=", "l="))) for card in self.cards
+                 if card[0].upper().startswith("XU")}
+        reference = [card for card in self.cards if card[0].upper().startswith("XREF")]
+        self.assertEqual(len(reference), 60)
+        for card in reference:
+            self.assertEqual(card[1:5], ["ITRIM", "ITRIM", "VDDA", "VDDA"], card[0])
+            self.assertEqual({tuple(field for field in card if field.startswith(("w=", "l=")))}, units)
+
+    def test_sign_bit_alone_steers_into_sumn(self):
+        steering = {card[0].upper(): card[1] for card in self.cards if card[0].upper().startswith("XON")}
+        self.assertEqual(steering, {f"XON{bit}": "SUMN" if bit == 5 else "SUMP" for bit in range(6)})
+        for bit in range(6):
+            off = [card for card in self.cards if card[0].upper() == f"XOFF{bit}"]
+            self.assertEqual(off[0][1:4], ["VSSA", f"ON{bit}", f"D{bit}"])
 
 
 class Corners(unittest.TestCase):

@@ -20,3 +20,12 @@ The ramp must be slow. Near a latch the forms slow down, and at 1 mV/us the
 (0.13 mV at 0.1 mV/us, the same with a ten times finer time step), so the
 bench ramps at 0.1 mV/us with steps of at most 1 mV. Any other bench that
 looks for a latch or a second operating point must not rely on a .dc sweep.
+
+The trim benches meet the same mode. Every point of the whole circuit is a
+fresh gmin-stepped solution of about 2.3 s, so a sweep of all 64 trim codes
+costs about 150 s a corner whatever the step between points. The trim search
+(benches/trim_search.inc) is therefore adaptive: it reads the offset at code
+0, jumps by the reading over the nominal step and stops when a reading no
+longer improves, two or three points at a gain. The five gains share one
+deck, and at tt the search's own readings stand for the corner. Only
+trim_steps sweeps all 64 codes, once at each corner without mismatch.
