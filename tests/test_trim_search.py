@@ -1,0 +1,156 @@
+import os
+import re
+import subprocess
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+TEMPLATE = os.path.join(HERE, "cases", "trim_search.sp")
+
+CODES = range(-32, 32)
+MOST_READS = 7
+RESULT = re.compile(r"^trim_ok=(\S+) trim_code=(\S+) trim_offset_mv=(\S+) trim_reads=(\S+)\s*$", re.M)
+ERROR = re.compile(r"^\s*error\b", re.I | re.M)
+
+# OFFSETS AGAINST CODE, mV
+# B-source expressions that Python evaluates as well: v(code) is the code and
+# u() the unit step
+LINEAR = "7.3 - 0.5*v(code)"
+# steps from about 0.19 mV at code -32 to 0.81 mV at code 31, and the reverse
+GROWING_STEPS = "7.3 - 0.5*v(code) - 0.005*v(code)*v(code)"
+SHRINKING_STEPS = "7.3 - 0.5*v(code) + 0.005*v(code)*v(code)"
+# 2 mV from code -1 to code 0, 0.5 mV elsewhere
+CARRY = "{} - 0.5*v(code) + 1.5*u(-0.5 - v(code))"
+SHORT_STEP = "{} - 0.4*v(code)"
+LONG_STEP = "{} - 0.6*v(code)"
+
+
+def offset_mv(expression, code):
+    names = {"code": "code", "v": lambda node: float(code), "u": lambda x: 1.0 if x > 0 else 0.0}
+    return eval(expression, {"__builtins__": {}}, names)
+
+
+def best_offset_mv(expression):
+    return min(abs(offset_mv(expression, code)) for code in CODES)
+
+
+def best_code(expression):
+    return min(CODES, key=lambda code: abs(offset_mv(expression, code)))
+
+
+def run_search(expression="0", drop=(), extra=()):
+    # extra: element lines placed ahead of the control block
+    with open(TEMPLATE) as handle:
+        lines = handle.read().replace("OFFSET_EXPRESSION", expression).splitlines()
+    lines = [line for line in lines if not line.split() or line.split()[0] not in drop]
+    control = lines.index(".control")
+    lines[control:control] = list(extra)
+    with tempfile.TemporaryDirectory() as folder:
+        deck = os.path.join(folder, "trim_search.sp")
+        with open(deck, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        # from the root, where the deck's include of the search resolves
+        result = subprocess.run(["ngspice", "-b", deck], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    log = result.stdout + result.stderr
+    match = RESULT.search(result.stdout)
+    if not match:
+        return log, None
+    ok, code, offset, reads = match.groups()
+    return log, dict(ok=int(ok), code=int(code), offset_mv=float(offset), reads=int(reads))
+
+
+class TrimSearch(unittest.TestCase):
+    def search(self, expression="0", drop=(), extra=()):
+        log, found = run_search(expression, drop, extra)
+        self.assertIsNotNone(found, log)
+        self.assertLessEqual(found["reads"], MOST_READS)
+        return log, found
+
+    def assertBestCode(self, expression):
+        log, found = self.search(expression)
+        self.assertEqual(found["ok"], 1, log)
+        self.assertAlmostEqual(found["offset_mv"], offset_mv(expression, found["code"]), delta=1e-4)
+        # a tie between two codes may go either way
+        self.assertLessEqual(abs(found["offset_mv"]), best_offset_mv(expression) + 1e-6,
+                             f"code {found['code']} at {found['offset_mv']} mV, "
+                             f"best {best_code(expression)} at {offset_mv(expression, best_code(expression)):.4g} mV")
+        return found
+
+    # LINEAR
+    def test_linear_offset(self):
+        self.assertEqual(best_code(LINEAR), 15)
+        found = self.assertBestCode(LINEAR)
+        self.assertEqual(found["code"], 15)
+
+    # UNEQUAL STEPS
+    def test_steps_growing_with_code(self):
+        self.assertBestCode(GROWING_STEPS)
+
+    # The search stops at code 17 (+0.245 mV after 3 reads), because 0.245 mV
+    # rounds to no move at the nominal 0.5 mV step. The step from 17 to 18 is
+    # only 0.325 mV, and code 18 reads -0.080 mV.
+    @unittest.expectedFailure
+    def test_steps_shrinking_with_code(self):
+        self.assertBestCode(SHRINKING_STEPS)
+
+    def test_large_carry_step_from_far_below(self):
+        self.assertBestCode(CARRY.format(-7.3))
+
+    # With -1.3 mV at code 0, the first jump goes to code -3 and reads
+    # +1.7 mV, so the search gives up and keeps code 0 at -1.3 mV after 2
+    # reads. It never tries code -1, which reads +0.7 mV.
+    @unittest.expectedFailure
+    def test_large_carry_step_from_within_the_step(self):
+        self.assertBestCode(CARRY.format(-1.3))
+
+    # CLAMPS
+    def test_offset_beyond_reach_clamps_at_top(self):
+        found = self.assertBestCode("20 - 0.5*v(code)")
+        self.assertEqual(found["code"], 31)
+
+    def test_offset_beyond_reach_clamps_at_bottom(self):
+        found = self.assertBestCode("-20 - 0.5*v(code)")
+        self.assertEqual(found["code"], -32)
+
+    # STEP AWAY FROM NOMINAL
+    def test_step_20_percent_short(self):
+        found = self.assertBestCode(SHORT_STEP.format(7.3))
+        self.assertEqual(found["code"], 18)
+
+    def test_step_20_percent_long(self):
+        found = self.assertBestCode(LONG_STEP.format(7.3))
+        self.assertEqual(found["code"], 12)
+
+    # 0.22 mV at code 0 rounds to no move at the nominal step, so the search
+    # keeps code 0 after 1 read. With a 0.4 mV step, code 1 reads -0.18 mV.
+    @unittest.expectedFailure
+    def test_step_20_percent_short_within_half_a_nominal_step(self):
+        self.assertBestCode(SHORT_STEP.format(0.22))
+
+    # BAD INPUTS
+    def test_missing_input_fails(self):
+        log, found = self.search(drop=("BVOS", "RVOS"))
+        self.assertEqual(found["ok"], 0)
+        self.assertRegex(log, ERROR)
+
+    def test_railed_reading_fails(self):
+        log, found = self.search("500")
+        self.assertEqual(found["ok"], 0, log)
+
+    def test_reading_railed_after_the_first_move_fails(self):
+        log, found = self.search(LINEAR + " + 500*u(v(code) - 0.5)")
+        self.assertEqual(found["ok"], 0, log)
+        self.assertEqual(found["reads"], 2)
+
+    def test_failed_operating_point_fails(self):
+        # from code 10 up, x has no solution, so the operating point at the
+        # first jump (code 15) fails
+        unsolvable = ["BX x 0 i = v(x)*v(x) + u(v(code) - 10) - 0.5", "RX x 0 1e12"]
+        log, found = self.search(LINEAR, extra=unsolvable)
+        self.assertIn("DC solution failed", log)
+        self.assertEqual(found["ok"], 0, log)
+
+
+if __name__ == "__main__":
+    unittest.main()
