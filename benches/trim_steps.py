@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Steps, reach and monotonicity of the trim DAC from the offset at every code."""
 
+import os
 import sys
 
 import wrdata
@@ -36,8 +37,11 @@ def main(argv):
     if len(argv) != 2:
         print("usage: trim_steps.py TABLE", file=sys.stderr)
         return 2
+    # signoff starts the post in the project's root, so the table is found
+    # in the run's own folder
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), argv[1])
     try:
-        steps, reach, wrong_way = figures(read_offsets(argv[1]))
+        steps, reach, wrong_way = figures(read_offsets(path))
     except StepError as error:
         print(f"trim_steps: {error}", file=sys.stderr)
         return 1
