@@ -84,7 +84,8 @@ model-spectrum:
 
 # PLOTS FOR THE DOCUMENTS
 # the drawn core (needs klayout.lay), then the datasheet's curves from the
-# benches at tt; matplotlib lives in a venv of its own under build/
+# benches at tt and the trim curve at four corners; matplotlib lives in a venv
+# of its own under build/
 PLOT_VENV := build/plot-venv
 MATPLOTLIB := matplotlib==3.11.2
 

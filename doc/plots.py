@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
-# Draws the datasheet's curves from the benches' own runs at tt. The PNGs it
-# writes are generated from those runs, never edited.
+# Draws the datasheet's curves from the benches' own runs at tt, and the trim
+# curve at four corners. The PNGs it writes are generated from those runs,
+# never edited.
 import argparse
 import math
 import os
 import re
 import subprocess
 import sys
+import tomllib
 
 import matplotlib
 import matplotlib.ticker
@@ -19,9 +21,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import thd  # noqa: E402
+import trim_steps  # noqa: E402
 import wrdata  # noqa: E402
 
 CONFIG = "signoff/tanlix.toml"
+LIMITS = os.path.join(ROOT, "signoff", "tanlix.limits.toml")
 CORNER = "tt"
 CORNER_LABEL = "tt (3.3 V, 27 C), drawn core extracted"
 OUT = os.path.join("build", "plots")
@@ -38,7 +42,10 @@ RUNS = {
     "thd": (["thd"], [2], {"thd": ["thd_dbc"]}),
     "noise": (["noise", "noise_spectrum"], [16], {"noise": ["vn_nv"], "noise_spectrum": ["vn_nv"]}),
     "vcm": (["dc", "bias_loop"], [16], {"dc": ["gain_error_pct"], "bias_loop": ["pm_deg"]}),
+    "trim": (["trim_steps"], [16], {"trim_steps": ["trim_wrong_way_steps"]}),
 }
+# runs at corners other than CORNER alone
+RUN_CORNERS = {"trim": ["tt", "ss_cold", "ss_hot", "ff_cold"]}
 # VCM source resistances of the vcm run, in Ohm; the datasheet states 100 kOhm
 RVCM_OHM = [1e3, 3e3, 10e3, 30e3, 100e3, 300e3, 1e6]
 RVCM_STATED_OHM = 100e3
@@ -61,8 +68,9 @@ def simulate(name, signoff, jobs):
     sweeps = ["--at", "gain=" + ",".join(str(gain) for gain in gains)]
     if name in SWEPT_RVCM:
         sweeps += ["--at", "rvcm=" + ",".join(f"{ohm:g}" for ohm in RVCM_OHM)]
+    corners = ",".join(RUN_CORNERS.get(name, [CORNER]))
     # curves at the nominal devices: no mismatch samples
-    command = [signoff, "sim", CONFIG, *benches, "--corner", CORNER, *sweeps,
+    command = [signoff, "sim", CONFIG, *benches, "--corner", corners, *sweeps,
                "--samples", "0", "-j", str(jobs), "--out", os.path.join(OUT, name)]
     print("$ " + " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -74,45 +82,50 @@ def simulate(name, signoff, jobs):
 
 
 def parse_figures(name, text):
+    # every corner of the run is checked, and CORNER's figures are returned
     benches, gains, wanted = RUNS[name]
+    corners = RUN_CORNERS.get(name, [CORNER])
     figures = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line.strip())
-        if not match or match.group(2) != CORNER:
+        if not match or match.group(2) not in corners:
             continue
         values = {}
         for pair in match.group(5).split(", "):
             key, _, value = pair.partition("=")
+            # a figure printed more than once comes as LOW..HIGH
+            low, dots, high = value.partition("..")
             try:
-                values[key] = float(value)
+                values[key] = (float(low), float(high)) if dots else float(value)
             except ValueError:
                 raise PlotError(f"{name}: unreadable figure {pair!r} in {line!r}")
-        key = (match.group(1), float(match.group(3)))
+        key = (match.group(2), match.group(1), float(match.group(3)))
         if match.group(4) is not None:
             key += (float(match.group(4)),)
         figures[key] = values
     settings = [(float(gain), ohm) for gain in gains for ohm in RVCM_OHM] if name in SWEPT_RVCM \
         else [(float(gain),) for gain in gains]
-    for bench in benches:
-        for setting in settings:
-            printed = figures.get((bench, *setting))
-            if printed is None:
-                raise PlotError(f"{name}: {bench} printed no figures at {setting}")
-            for key in wanted[bench]:
-                if key not in printed or not math.isfinite(printed[key]):
-                    raise PlotError(f"{name}: {bench} at {setting} printed no {key}")
-    return figures
+    for corner in corners:
+        for bench in benches:
+            for setting in settings:
+                printed = figures.get((corner, bench, *setting))
+                if printed is None:
+                    raise PlotError(f"{name}: {bench} printed no figures at {corner}, {setting}")
+                for key in wanted[bench]:
+                    if not isinstance(printed.get(key), float) or not math.isfinite(printed[key]):
+                        raise PlotError(f"{name}: {bench} at {corner}, {setting} printed no {key}")
+    return {key[1:]: values for key, values in figures.items() if key[0] == CORNER}
 
 
-def run_folder(name, bench, gain):
+def run_folder(name, bench, gain, corner=CORNER):
     parent = os.path.join(ROOT, OUT, name, "spec", bench)
     if not os.path.isdir(parent):
         raise PlotError(f"no runs of {bench} in {parent}")
     for entry in os.listdir(parent):
         match = RUN_FOLDER.match(entry)
-        if match and match.group(1) == CORNER and float(match.group(2)) == gain:
+        if match and match.group(1) == corner and float(match.group(2)) == gain:
             return os.path.join(parent, entry)
-    raise PlotError(f"no run of {bench} at {CORNER}, gain {gain} in {parent}")
+    raise PlotError(f"no run of {bench} at {corner}, gain {gain} in {parent}")
 
 
 def read_table(path, columns, least_rows=10):
@@ -267,16 +280,52 @@ def plot_vcm_source(figures):
     save(figure, "vcm_source.png")
 
 
+def corner_labels():
+    with open(LIMITS, "rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    return {corner["name"]: f"{corner['name']} ({corner['vdd']:.1f} V, {corner['temp']:g} C)" for corner in corners}
+
+
+def plot_trim(figures):
+    labels = corner_labels()
+    figure, (axes,) = new_figure(1)
+    for corner in RUN_CORNERS["trim"]:
+        path = os.path.join(run_folder("trim", "trim_steps", 16, corner), "trim_steps.txt")
+        try:
+            offsets = trim_steps.read_offsets(path)
+        except trim_steps.StepError as error:
+            raise PlotError(str(error))
+        steps, _, _ = trim_steps.figures(offsets)
+        axes.plot(trim_steps.CODES, offsets, "o-", markersize=2, linewidth=0.8,
+                  label=f"{labels[corner]}, {sum(steps) / len(steps):.3f} mV")
+    axes.axhline(0, color="black", linewidth=0.6)
+    axes.set_xlim(-33, 32)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("input-referred offset (mV)")
+    axes.set_title("Input-referred offset against trim code at gain 16, nominal devices, drawn core extracted",
+                   fontsize=8)
+    axes.legend(fontsize=7, title="corner, mean step", title_fontsize=7)
+    axes.grid(True, linewidth=0.3)
+    save(figure, "trim_offset.png")
+
+
+PLOTS = {"response": plot_response, "loop": plot_loop, "thd": plot_thd, "noise": plot_noise,
+         "vcm": plot_vcm_source, "trim": plot_trim}
+
+
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("runs", nargs="*", metavar="RUN", help=f"some of {', '.join(RUNS)}; all by default")
     parser.add_argument("--reuse", action="store_true", help="plot from the runs already in build/plots")
     parser.add_argument("-j", "--jobs", type=int, default=2)
     arguments = parser.parse_args()
     signoff = os.environ.get("SIGNOFF", "signoff")
+    if unknown := [name for name in arguments.runs if name not in RUNS]:
+        parser.error(f"no run {', '.join(unknown)}; there are {', '.join(RUNS)}")
 
     os.makedirs(os.path.join(ROOT, OUT), exist_ok=True)
     figures = {}
-    for name in RUNS:
+    for name in arguments.runs or RUNS:
         if arguments.reuse:
             with open(os.path.join(ROOT, OUT, name + ".log")) as handle:
                 text = handle.read()
@@ -284,11 +333,8 @@ def main():
             text = simulate(name, signoff, arguments.jobs)
         figures.update(parse_figures(name, text))
 
-    plot_response(figures)
-    plot_loop(figures)
-    plot_thd(figures)
-    plot_noise(figures)
-    plot_vcm_source(figures)
+    for name in arguments.runs or RUNS:
+        PLOTS[name](figures)
 
 
 if __name__ == "__main__":

@@ -137,7 +137,7 @@ make model-spectrum  # a 64-period spectrum of the model at gain 2 (doc/model.md
 make crossings  # runs outside CI, recorded in doc/design_review.rst
 make series     # wiring in series with R, from Magic's resistance extraction
 make gradient   # offset from a linear gradient across the drawn placement
-make plots      # the drawn core and the datasheet's curves at tt, generated (klayout.lay; matplotlib from PyPI into build/plot-venv)
+make plots      # the drawn core, the datasheet's curves at tt and the trim curve at four corners, generated (klayout.lay; matplotlib from PyPI into build/plot-venv)
 ```
 
 `signoff run` ends with one verdict line. Only a last line of SIGNOFF PASS is signed off. A row of the specification listed in signoff/pending turns the verdict into SIGNOFF OPEN. The project's own items there, such as core_neutraliser_form, leave the verdict as it is, so CI prints the whole list after the run.
