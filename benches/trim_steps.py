@@ -37,6 +37,8 @@ def main(argv):
     if len(argv) != 2:
         print("usage: trim_steps.py TABLE", file=sys.stderr)
         return 2
+    # signoff starts the post in the project's root, so the table is found
+    # in the run's own folder
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), argv[1])
     try:
         steps, reach, wrong_way = figures(read_offsets(path))
