@@ -24,6 +24,10 @@ BSEL4 sel4 0 v = v(vddd) * (abs(v(gain_select) - 32) < 0.5 ? 1 : 0)
 * OFFSET, INPUT REFERRED, mV
 BVOS vos 0 v = 1000 * v(od) / v(gain_select)
 
+* KLU solves these operating points about a sixth faster than Sparse and
+* gives the same figures. No bench that runs .noise takes it.
+.options klu
+
 .control
 set num_threads=1
 set trim_step_mv = 0.5

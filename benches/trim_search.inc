@@ -3,8 +3,9 @@
 * offset at code 0, jump by the reading over the nominal step while that
 * improves it, then walk one code at a time towards zero offset while that
 * improves it. The walk finds the best code where the true step is off the
-* nominal one, and it always reads the neighbour on the side of zero, unless
-* a jump has read it already. Positive codes lower the offset. The deck
+* nominal one. It is skipped below 0.4 of the nominal step, half the
+* smallest step that the trim_step row allows, since no neighbour can then
+* read closer to zero, and it reuses a reading that a jump has taken. Positive codes lower the offset. The deck
 * provides VCODE, the node vos (input-referred offset, mV) and the variable
 * trim_step_mv, and finds trim_code and trim_offset_mv.
 * trim_ok stays 0 unless every reading is fresh and below 100 mV, because a
@@ -70,6 +71,9 @@ end
 * WALK
 if $trim_ok
   repeat 4
+    if abs($trim_offset_mv) le 0.4 * $trim_step_mv
+      break
+    end
     if $trim_offset_mv gt 0
       let target = $trim_code + 1
     else

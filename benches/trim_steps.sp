@@ -13,6 +13,10 @@ RSRCN inn_src inn 1k
 
 EVOS vos 0 od 0 {1000 / gain}
 
+* KLU solves these operating points about a sixth faster than Sparse and
+* gives the same figures. No bench that runs .noise takes it.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

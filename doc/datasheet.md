@@ -11,7 +11,8 @@ The input stage turns the differential input into a current Vin/R through one re
 - A feedback capacitor runs from each output to each tap. Those of gains 2 to 16 stay connected; the gain-32 one (0.10 pF) closes on its own switch at gain 32 alone, because a capacitor above the selected tap still reaches the summing node through the idle pieces and would take bandwidth from the lower gains.
 - A resistive-sensing common-mode loop holds OUTP and OUTN at VCM. Bleed resistors hold the summing nodes' common mode; they return to a unity-gain copy of VCM inside the common-mode block, not to the VCM pin, so the pin draws no current and VCM may come from a divider.
 - IREF sets the currents that flow through transistors alone. Every current whose I R drop sets a headroom is a copy of the current of VCM across 22 pieces of the same resistor, so those drops hold over IREF and the resistor corner.
-- tanlix_ctrl, a small synchronous block in the VDDD domain, turns the GAIN pins into the one-hot tap lines SEL[4:0] and changes taps make-before-break.
+- A signed 6-bit current DAC at the summing nodes trims the offset in steps of about 0.5 mV, input referred, that track VCM and the resistor.
+- tanlix_ctrl, a small synchronous block in the VDDD domain, turns the GAIN pins into the one-hot tap lines SEL[4:0], changes taps make-before-break and applies the TRIM code on the same clock as the gain.
 
 ## Pins
 
@@ -25,9 +26,10 @@ The input stage turns the differential input into a current Vin/R through one re
 | IREF | analog input | 20 uA into the pin | bias reference current |
 | GAIN[2:0] | digital input | VDDD | gain code (table below), asynchronous to CLK |
 | CLK | digital input | VDDD | clock of tanlix_ctrl |
-| RST_N | digital input | VDDD | reset, active low, asynchronous to CLK, sets gain 2 |
+| RST_N | digital input | VDDD | reset, active low, asynchronous to CLK, sets gain 2 and trim 0 |
+| TRIM[5:0] | digital input | VDDD | offset-trim code, two's complement, -32 to +31 (Offset trim below), taken with GAIN |
 
-Without tanlix_ctrl the analog block takes the tap lines SEL0 to SEL4 directly at VDDD level. The function rows (function, function_typical) and the gain-change rows drive GAIN, CLK and RST_N through tanlix_ctrl, simulated in Icarus inside ngspice (d_cosim) with the bridges at the corner's VDDD and each tap line through 1 kOhm and 10 fF. The other benches drive SEL0 to SEL4 from static sources at VDDD.
+Without tanlix_ctrl the analog block takes the tap lines SEL0 to SEL4 and the trim lines TRIM0 to TRIM5 directly at VDDD level. The function rows (function, function_typical) and the gain-change rows drive GAIN, CLK and RST_N through tanlix_ctrl, simulated in Icarus inside ngspice (d_cosim) with the bridges at the corner's VDDD and each tap line through 1 kOhm and 10 fF. The other benches drive SEL0 to SEL4 from static sources at VDDD.
 
 ## Operating conditions
 
@@ -68,6 +70,31 @@ In the analog block, every SEL line has its own level shifter. The gain-2 tap cl
 tanlix_ctrl passes GAIN through a two-flop synchroniser and takes a new code once three clock edges running have seen it, so a pulse on GAIN shorter than two clocks is ignored. A reserved code (5 to 7) is filtered the same way and never taken, so the present gain stays. It then closes the new tap one clock before it opens the old one. Counted from the first edge that samples the new code, the new tap line rises on edge 5 and the old one falls on edge 6, so two taps are closed for one clock and never none, and the new gain is alone within 7 clocks (140 ns at 50 MHz). RST_N is synchronised over two clocks and goes through the same overlap to gain 2, because opening the taps at once would open the loop. Both gain changes and reset therefore need CLK running. While RST_N is held low, the same rule brings any power-up state of SEL to gain 2 within 6 clocks. doc/logic.md gives the sequence and the cases of the logic bench, which checks it (logic_bench and logic_reset below).
 
 The gain-change transients change GAIN while a 100 kHz sine runs, with the logic clocked at 2 MHz: from gain 2 to 16 and back, and from gain 16 to 32 and then to 2. At every corner the settled gain is within 0.08 % of the new setting, at least one tap is closed at every instant of every change, and the largest drop across a force switch, which grows without bound while no tap is closed, is 10.1 mV in the first transient and 11.7 mV in the second (gain_change and gain_change_g32 rows below). The same change from 2 to 16 with the logic at 50 MHz, slow and cold with VDDD at 1.62 V, is recorded in the design review (section Runs outside CI).
+
+## Offset trim
+
+A signed 6-bit current DAC (tanlix_trim) adds a differential current at the summing nodes, which is the same as an offset at the input. Each code step moves the input-referred offset by the current of one unit times R/2. The unit is a copy of VCM over 22 pieces of R's resistor, divided by 300 in two mirrors, so the step is VCM/3300, about 0.5 mV, and tracks the resistor corner and temperature. Positive codes lower the offset.
+
+| TRIM[5:0] | Code | Units into SUMP | Units into SUMN | Offset moved by |
+|---|---|---|---|---|
+| 011111 | +31 | 31 | 0 | -31 steps, about -15.8 mV |
+| 000001 | +1 | 1 | 0 | -1 step |
+| 000000 | 0 | 0 | 0 | nothing |
+| 111111 | -1 | 31 | 32 | +1 step |
+| 100000 | -32 | 0 | 32 | +32 steps, about +16.3 mV |
+
+Every unit always runs, and a bit only steers its units between the summing node and VSSA, so code 0 injects neither current nor noise, and a code change starts no mirror. Bits 0 to 4 steer 1 to 16 units into SUMP and bit 5, the sign bit, steers 32 into SUMN. The TRIM lines have level shifters like the SEL lines, and with VDDD absent every bit reads 0. tanlix_ctrl takes GAIN and TRIM as one word, on the same clock, after three equal edges (doc/logic.md). Reset gives trim 0 with gain 2, and a reserved gain code keeps both the gain and the trim.
+
+The OTA's own offset reaches the input divided by the gain, so one code cannot serve every gain (design review, finding 30). The microcontroller trims each gain that it uses, once, at 27 C and 3.3 V, and writes each gain with its own code:
+
+1. Short the inputs to VCM (or drive both from the same source), select the gain and set code 0.
+2. Read the output with the ADC and take the offset as the output over the gain.
+3. Jump by the offset over 0.5 mV, rounded, while the reading improves.
+4. Step one code at a time towards zero offset while the reading improves, and keep the best code.
+
+This takes two to five readings at a gain. benches/trim_search.inc is the same procedure in ngspice's control language, and the offset_trimmed rows apply it to every mismatch sample at 27 C and 3.3 V on each corner's process and then read the residual at the corner's own supply and temperature in the same run.
+
+![Input-referred offset against trim code at the four corners](trim_offset.png)
 
 ## Results
 
@@ -190,7 +217,7 @@ The core (tanlix_core: input and replica devices, cascodes, shunts, level shifte
 
 ![Drawn core](core_layout.png)
 
-tanlix_ctrl is placed and routed by the stock OpenROAD flow on sky130hd in a 60 by 60 um die, with no routing violation (flow rows above); its GDS is not merged with the analog blocks. The mirror loads and compensation of each side (tanlix_core_load), the bias, the OTA, the common-mode loop and the feedback array with its 64 pieces a side are not drawn. Their size is not known yet. The wire loads between blocks in the simulated circuit are estimated for a 300 by 200 um floorplan.
+tanlix_ctrl is placed and routed by the stock OpenROAD flow on sky130hd in an 80 by 80 um die, with no routing violation (flow rows above); its GDS is not merged with the analog blocks. The mirror loads and compensation of each side (tanlix_core_load), the bias, the OTA, the common-mode loop, the feedback array with its 64 pieces a side and the trim DAC are not drawn. Their size is not known yet. The wire loads between blocks in the simulated circuit are estimated for a 300 by 200 um floorplan.
 
 ## What is not met, and what is open
 
