@@ -51,6 +51,9 @@ XSSHIFTN san ssn sshn sshn sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd
 * block can read
 VGAIN gain_node 0 {gain}
 RGAIN gain_node 0 1meg
+* 1 in a mismatch sample, whose rows read the gain alone
+VMISMATCH mismatch_node 0 {MC_MM_SWITCH}
+RMISMATCH mismatch_node 0 1meg
 VHALF half_node 0 {0.4/gain}
 RHALF half_node 0 1meg
 
@@ -102,11 +105,21 @@ echo "core_sump = $&x"
 let x = v(xdut.cr)
 echo "core_cr = $&x"
 
+let x = @vmismatch[dc]
+set sample = "$&x"
+
 * SATURATION MARGIN
 * worst Vds - Vdsat at zero input and at both full-scale peaks; a device
-* that cannot be read keeps -1 V and fails the row
+* that cannot be read keeps -1 V and fails the row. Mismatch samples skip
+* it and the IREF runs below, since no sampled row reads them.
 set worst = 10
-foreach input 0 $full $minus_full
+set inputs = ( 0 $full $minus_full )
+set currents = ( 20 16 24 )
+if $sample
+  set inputs = ( )
+  set currents = ( 20 )
+end
+foreach input $inputs
   alter vdif dc = $input
   op
   foreach device $nmos
@@ -130,13 +143,15 @@ foreach input 0 $full $minus_full
     end
   end
 end
-let x = $worst*1000
-echo "sat_margin_mv = $&x"
-echo "least margin in $worst_device with $worst_input V in"
+if $sample eq 0
+  let x = $worst*1000
+  echo "sat_margin_mv = $&x"
+  echo "least margin in $worst_device with $worst_input V in"
+end
 
 * GAIN AND CORE TRANSFER AT HALF SCALE
 * at the bench's 20 uA, then with IREF 20 % low and 20 % high
-foreach microamps 20 16 24
+foreach microamps $currents
   let x = $microamps*1e-6
   alter iref dc = $&x
   alter vdif dc = $minus_half

@@ -11,12 +11,15 @@ RSRCN inn_src inn 1k
 
 .include benches/drive.inc
 
-* three points about 1.65 V, since find needs an interval
-.dc VINP 1.649 1.651 0.001
-.meas dc out_v find v(od) at=1.65
-.meas dc vos_mv param='out_v/gain*1000'
+VGAIN gain_node 0 {gain}
+RGAIN gain_node 0 1meg
 
 .control
 set num_threads=1
+op
+let out_v = v(od)
+let vos_mv = v(od) / @vgain[dc] * 1000
+echo "out_v = $&out_v"
+echo "vos_mv = $&vos_mv"
 .endc
 .end

@@ -40,14 +40,17 @@ let supply = @vddd[dc]
 set corner_vddd = "$&supply"
 
 * SEARCH AT 27 C AND 3.3 V, EVERY GAIN
+* from gain 32 down, each gain starting at the code of the one above, since
+* the offsets of neighbouring gains differ by a code or two at most
 option temp=27
 alter VDDA dc=3.3
 alter VDDD dc=1.8
 set codes = ( )
 set searched = ( )
-foreach gain 2 4 8 16 32
+foreach gain 32 16 8 4 2
   alter VGAIN dc=$gain
   .include benches/trim_search.inc
+  set trim_start = $trim_code
   set codes = ( $codes $trim_code )
   set searched = ( $searched $trim_offset_mv )
   echo "trim_reads = $trim_reads"
@@ -62,7 +65,7 @@ option temp=$corner_temp
 alter VDDA dc=$corner_vdd
 alter VDDD dc=$corner_vddd
 set index = 1
-foreach gain 2 4 8 16 32
+foreach gain 32 16 8 4 2
   echo "trim_code_g$gain = $codes[$index]"
   if $same
     echo "offset_trimmed_mv = $searched[$index]"

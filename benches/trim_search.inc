@@ -1,6 +1,6 @@
 * TRIM SEARCH
 * The microcontroller's procedure at one gain, inputs at VCM: read the
-* offset at code 0, jump by the reading over the nominal step while that
+* offset at the start code (trim_start if the deck sets it, else 0), jump by the reading over the nominal step while that
 * improves it, then walk one code at a time towards zero offset while that
 * improves it. The walk finds the best code where the true step is off the
 * nominal one. It is skipped below 0.4 of the nominal step, half the
@@ -13,11 +13,14 @@
 * beyond any offset the trim can reach.
 set trim_ok = 0
 set trim_code = 0
+if $?trim_start
+  set trim_code = $trim_start
+end
 set trim_offset_mv = 0
 set trim_reads = 1
-set trim_seen = ( 0 )
+set trim_seen = ( $trim_code )
 set trim_seen_mv = ( 0 )
-alter VCODE dc=0
+alter VCODE dc=$trim_code
 op
 let reading = v(vos)
 let valid = abs(reading) lt 100

@@ -39,10 +39,12 @@ def best_code(expression):
     return min(CODES, key=lambda code: abs(offset_mv(expression, code)))
 
 
-def run_search(expression="0", drop=(), extra=()):
-    # extra: element lines placed ahead of the control block
+def run_search(expression="0", drop=(), extra=(), start=None):
+    # extra: element lines placed ahead of the control block; start: trim_start
     with open(TEMPLATE) as handle:
         lines = handle.read().replace("OFFSET_EXPRESSION", expression).splitlines()
+    if start is not None:
+        lines.insert(lines.index("set trim_step_mv = 0.5") + 1, f"set trim_start = {start}")
     lines = [line for line in lines if not line.split() or line.split()[0] not in drop]
     control = lines.index(".control")
     lines[control:control] = list(extra)
@@ -61,14 +63,14 @@ def run_search(expression="0", drop=(), extra=()):
 
 
 class TrimSearch(unittest.TestCase):
-    def search(self, expression="0", drop=(), extra=()):
-        log, found = run_search(expression, drop, extra)
+    def search(self, expression="0", drop=(), extra=(), start=None):
+        log, found = run_search(expression, drop, extra, start)
         self.assertIsNotNone(found, log)
         self.assertLessEqual(found["reads"], MOST_READS)
         return log, found
 
-    def assertBestCode(self, expression):
-        log, found = self.search(expression)
+    def assertBestCode(self, expression, start=None):
+        log, found = self.search(expression, start=start)
         self.assertEqual(found["ok"], 1, log)
         self.assertNotRegex(log, ERROR)
         self.assertAlmostEqual(found["offset_mv"], offset_mv(expression, found["code"]), delta=1e-4)
@@ -98,6 +100,16 @@ class TrimSearch(unittest.TestCase):
     # the jump to -3 overshoots to +1.7 mV, and the walk finds -1 at +0.7 mV
     def test_large_carry_step_from_within_the_step(self):
         self.assertBestCode(CARRY.format(-1.3))
+
+    # START CODE
+    def test_start_at_the_best_code_takes_one_reading(self):
+        found = self.assertBestCode(LINEAR, start=15)
+        self.assertEqual((found["code"], found["reads"]), (15, 1))
+
+    def test_start_away_from_the_best_code(self):
+        for start in (-32, -3, 31):
+            with self.subTest(start=start):
+                self.assertEqual(self.assertBestCode(LINEAR, start=start)["code"], 15)
 
     # CLAMPS
     def test_offset_beyond_reach_clamps_at_top(self):
