@@ -191,13 +191,13 @@ class LoopDecks(unittest.TestCase):
 
 
 class Dc(DeckCase):
-    def run_deck(self, gain, margin_n, margin_p, drop=None):
+    def run_deck(self, gain, margin_n, margin_p, drop=None, sample=0):
         lines = read(os.path.join(CASES, "dc_devices.sp")).splitlines()
         if drop:
             kept = [line for line in lines if not line.upper().startswith(drop + " ")]
             self.assertEqual(len(kept), len(lines) - 1)
             lines = kept
-        parameters = f".param gain={gain} margin_n={margin_n!r} margin_p={margin_p!r}"
+        parameters = f".param gain={gain} margin_n={margin_n!r} margin_p={margin_p!r} sample={sample}"
         netlist = "\n".join([parameters] + lines)
         return simulate("Synthetic circuit for the dc control block", netlist, control_block("dc.sp"))
 
@@ -232,6 +232,14 @@ class Dc(DeckCase):
         for name, expected in zip(GAIN_ERRORS, (1.0, 0.8, 1.2)):
             self.assertAlmostEqual(self.figure(figures, name), expected, delta=1e-3, msg=name)
         self.assertAlmostEqual(self.figure(figures, "r_transfer"), 0.75, delta=1e-4)
+
+    # a mismatch sample reads the gain alone
+    def test_sample_prints_the_gain_alone(self):
+        log, figures = self.run_deck(16, 0.035, 0.060, sample=1)
+        self.assertClean(log)
+        self.assertAlmostEqual(self.figure(figures, "gain_error_pct"), 1.0, delta=1e-3)
+        for name in ("sat_margin_mv", "gain_error_pct_iref16", "gain_error_pct_iref24"):
+            self.assertIsNone(number(figures, name), name)
 
     def test_missing_output_prints_no_gain_error(self):
         _, figures = self.run_deck(16, 0.5, 0.5, drop="EOD")

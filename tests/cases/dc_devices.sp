@@ -18,6 +18,7 @@ EINN inn cmin dif 0 -0.5
 IREF 0 iref 20u
 RIREF iref 0 1k
 VGAIN gain_node 0 {gain}
+VMISMATCH mismatch_node 0 {sample}
 VHALF half_node 0 {0.4/gain}
 
 * OUTPUT
