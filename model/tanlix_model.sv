@@ -26,7 +26,7 @@ module tanlix_model #(
   parameter real NOISE16_NV = 28.07,
   parameter real NOISE32_NV = 27.75,
   parameter real OFFSET_MV  = 0.0,
-  parameter real TRIM_STEP_MV = 0.50,      // input-referred offset that one trim code takes off
+  parameter real TRIM_STEP_MV = 0.508502,  // input-referred offset that one trim code takes off
   parameter integer SEED    = 1,
   parameter real VCM        = 1.65,
   parameter real STEP_NS    = 1.0          // under a quarter of every loop pole's time constant

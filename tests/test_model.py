@@ -265,8 +265,9 @@ class ModelBenchOffset(unittest.TestCase):
         return model.read_figures(result.stdout, ("model_offset_mv",))["model_offset_mv"]
 
     def test_offset_follows_the_trim_code(self):
-        self.assertAlmostEqual(self.offset("+trim=-7"), 3.5, delta=0.02)
-        self.assertAlmostEqual(self.offset("+gain=32", "+trim=-32", "+tanlix_offset_mv=1.25"), 17.25, delta=0.02)
+        self.assertAlmostEqual(self.offset("+trim=-7", "+tanlix_trim_step_mv=0.5"), 3.5, delta=0.02)
+        self.assertAlmostEqual(self.offset("+gain=32", "+trim=-32", "+tanlix_offset_mv=1.25", "+tanlix_trim_step_mv=0.5"),
+                               17.25, delta=0.02)
 
     def test_trim_outside_the_code_range_fails(self):
         result = subprocess.run(["vvp", "-n", self.binary, "+test=offset", "+trim=32"], cwd=self.folder.name,

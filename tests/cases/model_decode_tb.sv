@@ -8,7 +8,7 @@ module model_decode_tb;
 
   tanlix_model #(.TRANSFER(1.0), .R_OHM(1.0), .RL2_OHM(2.0), .RL4_OHM(4.0), .RL8_OHM(8.0), .RL16_OHM(16.0),
                  .RL32_OHM(32.0), .RB_OHM(1.0e6), .A0(1.0e12), .NOISE2_NV(0.0), .NOISE4_NV(0.0),
-                 .NOISE8_NV(0.0), .NOISE16_NV(0.0), .NOISE32_NV(0.0))
+                 .NOISE8_NV(0.0), .NOISE16_NV(0.0), .NOISE32_NV(0.0), .TRIM_STEP_MV(0.5))
     dut (.inp(inp), .inn(inn), .sel(sel), .trim(trim), .outp(outp), .outn(outn));
 
   task automatic show(input logic [4:0] code);

@@ -41,12 +41,12 @@ The defaults are the tt figures of the model bench, so the model runs without a 
 | FU_HZ | Hz | model_ota.sp, unity-gain frequency | 30.10e6 |
 | NOISE2_NV to NOISE32_NV | nV/rtHz | noise.sp at each gain, at 100 kHz | 35.46, 30.64, 28.81, 28.07, 27.75 |
 | OFFSET_MV | mV | offset.sp at gain 16, at the model bench's own sample | 0.0 |
-| TRIM_STEP_MV | mV | input-referred offset per trim code, the trim DAC's nominal step | 0.50 |
+| TRIM_STEP_MV | mV | model_core.sp, the trim DAC's current into SUMP less that into SUMN from code -32 to +31, over 63, times R/2 | 0.508502 |
 | SEED | | fixed seed of the noise draws | 1 |
 | VCM | V | output common mode, fixed | 1.65 |
 | STEP_NS | ns | time step, chosen | 1.0 |
 
-The offset bench runs at the nominal sample in the model bench, where the circuit has no mismatch and the offset is below 1e-7 mV. A chip team that wants a mismatched part sets OFFSET_MV from the offset row instead (7.85 mV at 3 sigma, ss_hot, in the signoff run of CI at commit 2a72325). The tt values in the table are the model bench's tanlix_model.plusargs at tt in the signoff run of CI at commit 2a72325. The defaults first came from a run at commit 90d65ec, before the gain-32 Cf was in the string, and carried a string pole of 121.7 MHz at gain 32 until they were taken again from that run.
+The offset bench runs at the nominal sample in the model bench, where the circuit has no mismatch and the offset is below 1e-7 mV. A chip team that wants a mismatched part sets OFFSET_MV from the offset row instead (7.85 mV at 3 sigma, ss_hot, in the signoff run of CI at commit 2a72325). The tt values in the table are the model bench's tanlix_model.plusargs at tt in the signoff run of CI at commit 2a72325, and TRIM_STEP_MV that of the run at commit 5111cce, which gave every other parameter unchanged. The defaults first came from a run at commit 90d65ec, before the gain-32 Cf was in the string, and carried a string pole of 121.7 MHz at gain 32 until they were taken again from that run.
 
 ## The model bench
 
@@ -101,6 +101,15 @@ The model's gain carries its own noise, which moves a 50 us average by about 0.0
 The bench takes about 41 s at each corner on one core, of which the model's noise test in Icarus is 16 s.
 
 The planted fault tests/faults/string_piece_missing.patch leaves the last piece before tap 16 out of each side of the string. Applied to a copy of the tree, at tt the model then gives 15.508 against the circuit's 15.504, so model_agreement still holds (0.022 %), and model_gain_g16 fails at -3.08 %.
+
+The offset at trim codes +31 and -32 at gain 16, the model with its TRIM_STEP_MV from model_core.sp at the same corner against the whole circuit's offset bench at the same code (own row model_trim_offset, within 5 %), in the signoff run of CI at commit 5111cce:
+
+| Corner | Circuit at +31 (mV) | Model at +31 | Error (%) | Circuit at -32 (mV) | Model at -32 | Error (%) |
+|---|---|---|---|---|---|---|
+| tt | -15.7483 | -15.7647 | 0.104 | 16.2399 | 16.2700 | 0.185 |
+| ss_cold | -15.6443 | -15.6840 | 0.254 | 16.1316 | 16.1870 | 0.344 |
+| ss_hot | -15.9128 | -15.9212 | 0.053 | 16.4100 | 16.4311 | 0.128 |
+| ff_cold | -15.8787 | -15.9010 | 0.140 | 16.3726 | 16.4112 | 0.236 |
 
 ## Bandwidth
 
