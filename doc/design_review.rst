@@ -352,10 +352,12 @@ Findings
        input as about v/G.
      - The MCU trims at each gain that it uses; tanlix_ctrl takes GAIN and
        TRIM on the same clock.
-     - Not built yet: the trim (tanlix_trim and its rows) is listed in
-       signoff/pending. offset_trimmed at all five gains with 30 samples
-       and each gain's own code, and one recorded run that applies the
-       gain-32 code at gain 2, come with it.
+     - signoff run at commit 5111cce: offset_trimmed, the residual at each
+       corner's supply and temperature with the code searched at 27 C and
+       3.3 V at the same gain, -0.411 to 0.355 mV over 30 samples, five
+       gains and four corners, trim_search_ok 1 in every sample. The
+       recorded run (Offset trim, below) puts the gain-32 code at gain 2:
+       up to 2.20 mV, 11 of 30 samples over 1 mV. Met.
    * - 31
      - major
      - A Cf above the selected tap feeds the virtual ground through the
@@ -378,8 +380,10 @@ Findings
      - A signed 6-bit trim with a 0.5 mV step reaches only 15.5 mV at the
        positive end.
      - Steps of 0.4 to 0.6 mV, range beyond +/-12 mV at both ends.
-     - Not built yet: trim_step and trim_range come with the trim
-       (signoff/pending).
+     - signoff run at commit 5111cce at gain 16: trim_step 0.489 to
+       0.514 mV, trim_range 15.6 to 16.4 mV each way, trim_monotonic 0
+       wrong-way steps. One unit of bit 4 on bit 5's node
+       (tests/faults/trim_unit_wrong_side.patch) fails trim_step. Met.
    * - 33
      - minor
      - The string in a cell beside the core puts its centroid 95 to
@@ -584,6 +588,59 @@ of RN) fails LVS.
   sheet resistance across the width by 6.9e-9 mV. With the P groups moved
   to one side of the centre line and the N groups to the other, the same
   gradients give 0.358 mV and 0.744 mV (C4).
+
+Offset trim
+-----------
+
+tanlix_trim is a signed 6-bit current DAC at the summing nodes. Its 63 units
+and its reference are one PMOS of 2/20 each, from VDDA. Bits 0 to 4 steer 1
+to 16 units into SUMP and bit 5 steers 32 into SUMN, and a bit that is off
+steers its units into VSSA, so every unit always runs and code 0 injects
+nothing. A current at SUM stands for an input of I R/2, so the step is one
+unit's current times R/2. ITRIM, a fifth of VCM/(22 Rp) made by a cascoded
+copy of the centre-tap diode in tanlix_bias, feeds a diode of 60 units, so
+the step is VCM/3300 and follows the resistor corner and temperature. The
+TRIM lines take the SEL lines' level shifter, now a leaf of its own
+(tanlix_level_shift), and read 0 with VDDD absent.
+
+The microcontroller's search (benches/trim_search.inc) reads the offset at
+its start code, jumps by the reading over the nominal 0.5 mV step while the
+reading improves, then walks one code at a time towards zero while the
+reading improves, unless the reading is already within 0.2 mV. The trim
+bench runs it at 27 C and 3.3 V on the corner's process from gain 32 down,
+each gain starting at the code of the gain above (0 at gain 32), then reads
+each gain's residual at the corner's own supply and temperature in the same
+deck. Every operating point of the circuit is a fresh gmin-stepped solution
+of about 2 s (doc/notes/dc-sweep-keeps-no-state.md), so the search takes one
+to three readings a gain, and a run of five gains about 20 s.
+
+The first version of the search stopped at the first reading that did not
+improve and never tried a single step, and tests/test_trim_search.py showed
+it missing the best code in three cases: steps shrinking with the code
+(+0.245 mV kept where the next code reads -0.080 mV), a 2 mV step at the
+major carry (-1.3 mV kept where code -1 reads +0.7 mV) and a 0.4 mV step
+with 0.22 mV at code 0. The walk fixed all three. tests/test_trim_search.py runs it on behavioural decks: a
+linear offset, growing and shrinking steps, a 2 mV step at the major carry,
+steps 20 % off nominal, both clamps, and a missing, railed or unsolvable
+reading, which must leave trim_ok at 0.
+
+Recorded runs, each at commit b0f6523 with a scratch deck on the trim
+bench's circuit:
+
+- The draw survives the change of temperature. With 3 samples at ss_cold and
+  ss_hot, the offset at gain 2 and code 0 read after switching to 27 C and
+  3.3 V was -0.752156, -1.50109 and -4.24037 mV from both corners, equal to
+  every printed digit, and the reading back at the corner's own conditions
+  matched the first one within 2.2e-6 mV.
+- Finding 30 with the trim built: 30 samples at tt, the code searched at
+  gain 32 applied at gain 2, leave -1.72 to +2.20 mV at gain 2 (sigma
+  0.99 mV, 11 of 30 over 1 mV). The code searched at gain 2 leaves at most
+  0.259 mV. The two codes differ by -3 to +4.
+- Noise at gain 16 with the trim at code -32 read 29.95 and 33.73 nV/rtHz at
+  tt and ss_hot with ITRIM at 1.2 uA into 15 units, 10.4 and 11.2 nV/rtHz in
+  quadrature over code 0, with 9.0 nV/rtHz from the IREF copy alone
+  (doc/notes/trim-reference-noise.md). With 4.9 uA into 60 units it reads
+  28.76 and 32.55 nV/rtHz (sim noise).
 
 Control logic and gain changes
 ------------------------------
