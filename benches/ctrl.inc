@@ -18,14 +18,14 @@ VRST rst_n 0 pwl(0 0 1u 0 1.001u {vddd})
 
 * TRIM PINS
 * trim is the signed code, -32 to 31, sent as six two's-complement bits
+.include benches/trim_bits.inc
 .param trim = 0
-.param trim_code = {trim < 0 ? trim + 64 : trim}
-ETRIM_PIN5 trim_pin5 0 vddd 0 {floor(trim_code/32) - 2*floor(trim_code/64)}
-ETRIM_PIN4 trim_pin4 0 vddd 0 {floor(trim_code/16) - 2*floor(trim_code/32)}
-ETRIM_PIN3 trim_pin3 0 vddd 0 {floor(trim_code/8) - 2*floor(trim_code/16)}
-ETRIM_PIN2 trim_pin2 0 vddd 0 {floor(trim_code/4) - 2*floor(trim_code/8)}
-ETRIM_PIN1 trim_pin1 0 vddd 0 {floor(trim_code/2) - 2*floor(trim_code/4)}
-ETRIM_PIN0 trim_pin0 0 vddd 0 {trim_code - 2*floor(trim_code/2)}
+ETRIM_PIN5 trim_pin5 0 vddd 0 {trim_bit(trim, 32)}
+ETRIM_PIN4 trim_pin4 0 vddd 0 {trim_bit(trim, 16)}
+ETRIM_PIN3 trim_pin3 0 vddd 0 {trim_bit(trim, 8)}
+ETRIM_PIN2 trim_pin2 0 vddd 0 {trim_bit(trim, 4)}
+ETRIM_PIN1 trim_pin1 0 vddd 0 {trim_bit(trim, 2)}
+ETRIM_PIN0 trim_pin0 0 vddd 0 {trim_bit(trim, 1)}
 
 ALOGIC_IN [rst_n clk gain2 gain1 gain0 trim_pin5 trim_pin4 trim_pin3 trim_pin2 trim_pin1 trim_pin0]
 + [logic_rst_n logic_clk logic_gain2 logic_gain1 logic_gain0

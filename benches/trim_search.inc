@@ -1,33 +1,29 @@
 * TRIM SEARCH
 * The microcontroller's procedure at one gain, inputs at VCM: read the
-* offset at the start code (trim_start if the deck sets it, else 0), jump by the reading over the nominal step while that
-* improves it, then walk one code at a time towards zero offset while that
-* improves it. The walk finds the best code where the true step is off the
-* nominal one. It is skipped below 0.4 of the nominal step, half the
-* smallest step that the trim_step row allows, since no neighbour can then
-* read closer to zero, and it reuses a reading that a jump has taken. Positive codes lower the offset. The deck
+* offset at the start code (trim_start if the deck sets it, else 0), jump by
+* the reading over the nominal step while that improves it, then walk one
+* code at a time towards zero offset while that improves it. The walk finds
+* the best code where the true step is off the nominal one. It is skipped
+* below 0.4 of the nominal step, half the smallest step that the trim_step
+* row allows, since no neighbour can then read closer to zero, and it reuses
+* a reading that a jump has taken. Positive codes lower the offset. The deck
 * provides VCODE, the node vos (input-referred offset, mV) and the variable
 * trim_step_mv, and finds trim_code and trim_offset_mv.
 * trim_ok stays 0 unless every reading is fresh and below 100 mV, because a
 * missing node leaves no vector and a dead or railed circuit reads far
 * beyond any offset the trim can reach.
-set trim_ok = 0
 set trim_code = 0
 if $?trim_start
   set trim_code = $trim_start
 end
 set trim_offset_mv = 0
-set trim_reads = 1
-set trim_seen = ( $trim_code )
-set trim_seen_mv = ( 0 )
-alter VCODE dc=$trim_code
-op
-let reading = v(vos)
-let valid = abs(reading) lt 100
-if valid
-  set trim_ok = 1
-  set trim_offset_mv = "$&reading"
-  set trim_seen_mv = ( $trim_offset_mv )
+set trim_reads = 0
+set trim_seen = ( )
+set trim_seen_mv = ( )
+set trim_try = $trim_code
+.include benches/trim_read.inc
+if $trim_ok
+  set trim_offset_mv = $trim_reading
 end
 
 * JUMPS
@@ -45,24 +41,12 @@ if $trim_ok
     end
 
     set trim_try = "$&target"
-    alter VCODE dc=$trim_try
-    set trim_ok = 0
-    op
-    let reading = v(vos)
-    let valid = abs(reading) lt 100
-    if valid
-      set trim_ok = 1
-    end
-    let reads = $trim_reads + 1
-    set trim_reads = "$&reads"
+    .include benches/trim_read.inc
     if $trim_ok eq 0
       break
     end
-    set trim_reading = "$&reading"
-    set trim_seen = ( $trim_seen $trim_try )
-    set trim_seen_mv = ( $trim_seen_mv $trim_reading )
 
-    if abs(reading) lt abs($trim_offset_mv)
+    if abs($trim_reading) lt abs($trim_offset_mv)
       set trim_code = $trim_try
       set trim_offset_mv = $trim_reading
     else
@@ -99,22 +83,10 @@ if $trim_ok
     end
 
     if $trim_known eq 0
-      alter VCODE dc=$trim_try
-      set trim_ok = 0
-      op
-      let reading = v(vos)
-      let valid = abs(reading) lt 100
-      if valid
-        set trim_ok = 1
-      end
-      let reads = $trim_reads + 1
-      set trim_reads = "$&reads"
+      .include benches/trim_read.inc
       if $trim_ok eq 0
         break
       end
-      set trim_reading = "$&reading"
-      set trim_seen = ( $trim_seen $trim_try )
-      set trim_seen_mv = ( $trim_seen_mv $trim_reading )
     end
 
     if abs($trim_reading) lt abs($trim_offset_mv)

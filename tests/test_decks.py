@@ -278,22 +278,31 @@ class VcmPin(DeckCase):
 
 # TRIM PINS OF THE LOGIC
 class TrimPins(DeckCase):
-    # ctrl.inc's trim parameter and pin sources alone, with the override
-    # after them as signoff appends it
-    def test_every_code_gives_its_twos_complement_bits(self):
-        lines = [line for line in read(os.path.join(BENCHES, "ctrl.inc")).splitlines()
-                 if re.match(r"(?i)^(\.param trim(_code)?|ETRIM_PIN\d)\b", line)]
-        self.assertEqual(len(lines), 8)
-        control = "\n".join([".control", "op"] + [f"let bit{line} = v(trim_pin{line})" for line in range(6)]
+    # the shared bit function with ctrl.inc's trim parameter and pin sources
+    # alone, the override after them as signoff appends it, and the same
+    # code through the static lines of trim_lines.inc
+    def decode(self, element, node):
+        bits_function = [line for line in read(os.path.join(BENCHES, "trim_bits.inc")).splitlines()
+                         if line.lower().startswith(".func trim_bit(")]
+        self.assertEqual(len(bits_function), 1)
+        lines = [line for line in read(os.path.join(BENCHES, element[0])).splitlines()
+                 if re.match(element[1], line)]
+        self.assertEqual(len(lines), 7)
+        control = "\n".join([".control", "op"] + [f"let bit{line} = v({node}{line})" for line in range(6)]
                             + [f"print bit{line}" for line in range(6)] + [".endc"])
         for trim in range(-32, 32):
-            with self.subTest(trim=trim):
-                netlist = "\n".join(["VDDD vddd 0 1.62"] + lines + [f".param trim={float(trim)}"])
-                log, figures = simulate("Trim pins of ctrl.inc", netlist, control)
+            with self.subTest(source=element[0], trim=trim):
+                netlist = "\n".join(["VDDD vddd 0 1.62"] + bits_function + lines + [f".param trim={float(trim)}"])
+                log, figures = simulate("Trim pins", netlist, control)
                 self.assertClean(log)
                 bits = [self.figure(figures, f"bit{line}") for line in range(6)]
                 self.assertEqual(bits, [1.62 if (trim & 63) >> line & 1 else 0.0 for line in range(6)])
 
+    def test_every_code_gives_its_twos_complement_bits(self):
+        self.decode(("ctrl.inc", r"(?i)^(\.param trim|ETRIM_PIN\d)\b"), "trim_pin")
+
+    def test_static_lines_give_the_same_bits(self):
+        self.decode(("trim_lines.inc", r"(?i)^(VCODE|BTRIM\d)\b"), "trim")
 
 if __name__ == "__main__":
     unittest.main()
