@@ -4,7 +4,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 PLOT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tran test unit prepare layout cosim signoff pending crossings series gradient plots model-sweep model-spectrum logic flow clean
+.PHONY: all tran test unit prepare layout markers cosim signoff pending crossings series gradient plots model-sweep model-spectrum logic flow clean
 
 all: tran
 
@@ -12,7 +12,7 @@ all: tran
 tran: prepare
 	$(SIGNOFF) sim signoff/tanlix.toml tran --corner tt
 
-test: unit prepare signoff pending
+test: unit prepare markers signoff pending
 
 # what the benches read besides the sources
 prepare: layout cosim
@@ -23,6 +23,11 @@ layout: build/layout/tanlix_core.gds
 
 build/layout/tanlix_core.gds: layout/core.py
 	$(LAYOUT_PYTHON) layout/core.py $@
+
+# the kit's rules on the thick-oxide marker and the tip implant (diff/tap.22,
+# hvntm.3), which signoff's DRC of the core does not report
+markers: layout
+	$(LAYOUT_PYTHON) layout/marker_check.py build/layout/tanlix_core.gds
 
 # CONTROL LOGIC FOR d_cosim
 cosim: build/rtl/tanlix_ctrl_cosim.vvp

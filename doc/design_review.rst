@@ -567,6 +567,13 @@ on the extracted core inside the schematic circuit. Its planted fault
 (tests/faults/quad_pattern_slip.patch, one upper quad unit typed RP in place
 of RN) fails LVS.
 
+Neither deck reports the kit's rules diff/tap.22 (hvi encloses every
+diffusion and tap that it marks by 0.18 um) or hvntm.3 (hvntm encloses every
+n+ diffusion inside hvi by 0.185 um). layout/marker_check.py measures both on
+the core's GDS in make test (make markers), and its run of 2026-12-26 finds no
+place under either. Each nfet unit draws both layers past its diffusion,
+beyond its abutment box, and each tap strip draws hvi 0.18 um past its tap.
+
 - make series: Magic's resistance extraction of the drawn core
   (runs/core_rc.toml) with 100 uA between the two shunts' source contacts.
   R as sensed at the shifters' gates is 12282.6 Ohm against 12259.1 Ohm for

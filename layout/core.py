@@ -59,7 +59,8 @@ MET1_SPACE = 0.14
 MET1_BAR = 0.40            # height of the source and gate straps
 DRAIN_STRAP = 0.60         # widest drain strap; narrower at short L to keep 0.2 um to the sources
 NSDM_DIFF = 0.125
-HVNTM_DIFF = 0.185
+HVNTM_DIFF = 0.185         # hvntm.3: the tip implant encloses n+ diffusion inside the marker
+HVI_DIFF = 0.18            # diff/tap.22: the thick-oxide marker encloses every diffusion and tap
 NWELL_DIFF = 0.33
 TAP_LICON = 0.12
 DIFF_TO_TAP = 0.38
@@ -260,8 +261,11 @@ def nfet_unit(layout, w, l, name=None):
     # implants, spread to the box so that units in a row merge
     box = unit.box
     unit.draw("nsdm", dbox(box.left, -NSDM_DIFF, box.right, w + NSDM_DIFF))
-    unit.draw("hvntm", dbox(box.left, -HVNTM_DIFF, box.right, w + HVNTM_DIFF))
-    unit.draw("hvi", box)
+    # the box is only NFET_MARGIN_X beside the diffusion, so the tip implant and the
+    # marker reach past it: in a row they overlap the neighbour's, and at a row end or
+    # beside a shorter neighbour they still enclose this unit's diffusion
+    unit.draw("hvntm", dbox(-HVNTM_DIFF, -HVNTM_DIFF, right + HVNTM_DIFF, w + HVNTM_DIFF))
+    unit.draw("hvi", dbox(-HVI_DIFF, box.bottom, right + HVI_DIFF, box.top))
     return unit
 
 
@@ -380,7 +384,7 @@ def substrate_tap(layout, length, net="VSSA", name=None):
         unit.draw("mcon", dbox(x, 0, x + size, size))
     metal = unit.draw("met1", dbox(0, -m1_side, length, LICON + m1_side))
     unit.box = tap.enlarged(NSDM_DIFF, NSDM_DIFF)
-    unit.draw("hvi", unit.box)
+    unit.draw("hvi", tap.enlarged(HVI_DIFF, HVI_DIFF))
     unit.pin(net, "met1", metal)
     return unit
 

@@ -104,7 +104,7 @@ The residual after the trim stays within 0.411 mV in every one of its 600 readin
 
 The project's other own rows (gain 32, the VCM pin, the inner loops, start-up and overload at gain 2, the gain changes through tanlix_ctrl, the model against the circuit) are met in the same run and listed in the datasheet. Every loop bench (dm_loop, cm_loop, core_loop, bias_loop, ota_booster_loop, vcm_buffer_loop) sweeps from 1 Hz, and benches/loop_margin.py prints a margin only where the loop's gain at 1 Hz is above 0 dB and its phase there within 90 deg of zero, so a loop that is positive at DC fails its row.
 
-`signoff run signoff/core.toml` judges the drawn core alone and ends SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, core_transfer 1.0007 to 1.0009 with the extracted core inside the schematic circuit, and an area of 19,292 um2 as signoff prints it (the bounding box, about 87.5 by 220.5 um).
+`signoff run signoff/core.toml` judges the drawn core alone and ends SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, core_transfer 1.0007 to 1.0009 with the extracted core inside the schematic circuit, and an area of 19,292 um2 as signoff prints it (the bounding box, about 87.5 by 220.5 um). Signoff's DRC does not report two of the kit's rules on the high-voltage layers: diff/tap.22 (hvi encloses every diffusion and tap that it marks by 0.18 um) and hvntm.3 (hvntm encloses every n+ diffusion inside hvi by 0.185 um). The kit's KLayout deck has no such rule, and Magic's full rules did not report them. The project's own check, `make markers` (layout/marker_check.py, part of `make test`), measures both on the same GDS, and its run of 2026-12-26 finds no place under either.
 
 Every planted fault is caught in the same runs. In signoff/tanlix.toml:
 
@@ -125,8 +125,9 @@ The project needs these tools on PATH: `signoff` (the sign-off command, which ju
 
 ```
 make            # whole circuit in transient at tt, printing the gain at each setting
-make test       # what CI runs: unit tests, the core's GDS, signoff run on every configuration, signoff/pending
+make test       # what CI runs: unit tests, the core's GDS and its marker check, signoff run on every configuration, signoff/pending
 make prepare    # the core's GDS and the compiled tanlix_ctrl for d_cosim, in build/
+make markers    # the kit's rules diff/tap.22 and hvntm.3 on the core's GDS, which signoff's DRC does not report
 make logic      # tanlix_ctrl's self-checking bench and reset test around the model
 make flow       # the stock OpenROAD flow on tanlix_ctrl, in build/flow
 make model-sweep     # the model at every gain code with its noise floor (doc/model.md)
@@ -144,7 +145,7 @@ make plots      # the drawn core, the datasheet's curves at tt and the trim curv
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block (the level shifter of the SEL and TRIM lines is a leaf of its own), and the top level tanlix.sp |
-| layout/ | core.py, which draws tanlix_core with klayout.db, and plot.py, which renders it |
+| layout/ | core.py, which draws tanlix_core with klayout.db, plot.py, which renders it, and marker_check.py, which measures the kit's rules diff/tap.22 and hvntm.3 on its GDS |
 | benches/ | one plain ngspice deck a figure, the shared source, reference and load (fixture.inc) with static tap lines (drive.inc) or tanlix_ctrl in d_cosim (ctrl.inc), the model bench (model.py and its decks), the logic bench (logic/), the trim search (trim_search.inc) with its benches (trim.sp, trim_steps.sp and trim_steps.py), thd.py, loop_margin.py, which every loop bench's post step runs, and wrdata.py, the reader of wrdata tables that loop_margin.py and doc/plots.py share |
 | rtl/ | tanlix_ctrl.sv |
 | model/ | tanlix_model.sv, its testbench and the records run on it |

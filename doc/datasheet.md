@@ -225,7 +225,7 @@ An overload of +1 V or -1 V differential for 10 us leaves no trace at gain 16 or
 
 ## Layout
 
-The core (tanlix_core: input and replica devices, cascodes, shunts, level shifters and the pieces of R and the feeds) is drawn, common-centroid, with both sides interleaved about one centre and dummies at every row end. It measures 87.5 by 220.5 um, and `signoff run signoff/core.toml` gives an area of 19,292 um2 (tanlix_core.area_um2, on 2026-12-24), zero DRC errors in Magic and the PDK's KLayout deck, and an LVS match.
+The core (tanlix_core: input and replica devices, cascodes, shunts, level shifters and the pieces of R and the feeds) is drawn, common-centroid, with both sides interleaved about one centre and dummies at every row end. It measures 87.5 by 220.5 um, and `signoff run signoff/core.toml` gives an area of 19,292 um2 (tanlix_core.area_um2, on 2026-12-24), zero DRC errors in Magic and the PDK's KLayout deck, and an LVS match. The kit's rules diff/tap.22 and hvntm.3 (the enclosure of the diffusions by the high-voltage marker and the tip implant), which neither deck reports, are measured by `make markers`, with no place under either on 2026-12-26.
 
 ![Drawn core](core_layout.png)
 
