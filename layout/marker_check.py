@@ -39,14 +39,15 @@ def faults(layout, cell):
         raise ValueError(f"{cell.name}: no diffusion or tap inside hvi, nothing to judge")
     n_plus = (diff & nsdm).interacting(hvi)
 
-    found = {}
-    for rule, marker, shapes in (("diff/tap.22", hvi, marked), ("hvntm.3", hvntm, n_plus)):
-        distance = round(dict(RULES)[rule] / dbu)
-        places = [(pair.first.p1.x * dbu, pair.first.p1.y * dbu)
-                  for pair in marker.enclosing_check(shapes, distance, False, db.Metrics.Euclidian).each()]
+    checked = {"diff/tap.22": (hvi, marked), "hvntm.3": (hvntm, n_plus)}
+    result = []
+    for rule, margin in RULES:
+        marker, shapes = checked[rule]
+        pairs = marker.enclosing_check(shapes, round(margin / dbu), False, db.Metrics.Euclidian)
+        places = [(pair.first.p1.x * dbu, pair.first.p1.y * dbu) for pair in pairs.each()]
         places += [(part.bbox().left * dbu, part.bbox().bottom * dbu) for part in (shapes - marker).each()]
-        found[rule] = places
-    return [(rule, found[rule]) for rule, _ in RULES]
+        result.append((rule, places))
+    return result
 
 
 def main(arguments):
